@@ -1,0 +1,41 @@
+PYTHON ?= python3
+KIT ?= sky130
+CELLS := input_pair chopper mim_cint
+SOURCES := $(shell find alosizer -name '*.py' -o -name '*.toml')
+CONFIGS := signoff/integrator_sky130.toml
+
+.PHONY: all views test pytest signoff pending clean
+
+all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice)
+
+define cell_rule
+build/$(KIT)/$(1)/$(1).spice: $(SOURCES)
+	$(PYTHON) -m alosizer build --kit $(KIT) --cell $(1) --out build
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+views: all
+	mkdir -p views/$(KIT)
+	for cell in $(CELLS); do cp build/$(KIT)/$$cell/$$cell.sch views/$(KIT)/$$cell.sch; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "open rows of signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# each stage prints its time, also when it fails
+stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	@$(call stage,build,$(MAKE) --no-print-directory all)
+	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
+	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

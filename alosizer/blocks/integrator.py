@@ -1,0 +1,68 @@
+from ..netlist import Cell, Device
+
+# hand estimates until the sizer exists: one ngspice operating point of the kit's pfet at
+# L = 4 um and W = 256 um gave gm = 43 uS at 2.45 uA (gm/ID 17.4)
+INPUT_PAIR = {"finger_w": 16.0, "l": 4.0, "fingers": 16}
+CHOPPER_SWITCH = {"finger_w": 2.0, "l": 0.5}
+CINT_HALF_PF = 10.0
+CINT_UNITS_PER_HALF = 6
+
+
+def mos_params(finger_w, l, fingers):
+    return {"W": finger_w, "L": l, "nf": 1, "mult": fingers}
+
+
+def input_pair():
+    size = mos_params(INPUT_PAIR["finger_w"], INPUT_PAIR["l"], INPUT_PAIR["fingers"])
+    return Cell(
+        name="input_pair",
+        ports=[("gp", "in"), ("gn", "in"), ("dp", "inout"), ("dn", "inout"),
+               ("tail", "inout"), ("vdd", "inout")],
+        devices=[
+            Device("MA", "pmos", {"d": "dp", "g": "gp", "s": "tail", "b": "vdd"}, dict(size)),
+            Device("MB", "pmos", {"d": "dn", "g": "gn", "s": "tail", "b": "vdd"}, dict(size)),
+        ],
+    ).check()
+
+
+def chopper():
+    size = mos_params(CHOPPER_SWITCH["finger_w"], CHOPPER_SWITCH["l"], 1)
+    switches = [("M1", "bp", "ph1", "ap"), ("M2", "bn", "ph1", "an"),
+                ("M3", "bn", "ph2", "ap"), ("M4", "bp", "ph2", "an")]
+    return Cell(
+        name="chopper",
+        ports=[("ap", "inout"), ("an", "inout"), ("bp", "inout"), ("bn", "inout"),
+               ("ph1", "in"), ("ph2", "in"), ("vss", "inout")],
+        devices=[Device(name, "nmos", {"d": d, "g": g, "s": s, "b": "vss"}, dict(size))
+                 for name, d, g, s in switches],
+    ).check()
+
+
+def mim_unit_side(kit, capacitance_pf, units):
+    """Side of a square unit whose units add up to the capacitance."""
+    mim = kit.devices["mim"]
+    area = mim["density_ff_um2"]
+    edge = 4 * mim["perimeter_ff_um"]
+    target = capacitance_pf * 1000.0 / units
+    side = (-edge + (edge * edge + 4 * area * target) ** 0.5) / (2 * area)
+    side = kit.snap(side)
+    if side > mim["unit_max_um"]:
+        raise ValueError(f"a unit of {side} um is larger than the kit's {mim['unit_max_um']} um")
+    return side
+
+
+def mim_cint(kit):
+    side = mim_unit_side(kit, CINT_HALF_PF, CINT_UNITS_PER_HALF)
+    size = {"W": side, "L": side, "MF": CINT_UNITS_PER_HALF}
+    return Cell(
+        name="mim_cint",
+        ports=[("outp", "inout"), ("outn", "inout")],
+        devices=[
+            Device("CA", "mim", {"c0": "outp", "c1": "outn"}, dict(size)),
+            Device("CB", "mim", {"c0": "outn", "c1": "outp"}, dict(size)),
+        ],
+    ).check()
+
+
+def cells(kit):
+    return {"input_pair": input_pair(), "chopper": chopper(), "mim_cint": mim_cint(kit)}

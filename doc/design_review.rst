@@ -1,0 +1,216 @@
+Design review
+=============
+
+The first table holds the findings of the design review of the first plan,
+*alosizer architecture*. The plan was reviewed against the requirements and
+against *A Low-Power Thermal Wind Sensor in CMOS Technology* before any circuit
+of the design was simulated, so every figure in the table is an estimate that
+the named test or run must confirm. Step numbers refer to the Order of work
+section of *alosizer architecture*. No covering test exists yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 28 26 20
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+   * - R1
+     - The PMOS loads were outside the chopper
+     - high
+     - With a single output chopper at the NMOS cascode sources, the mismatch
+       of the PMOS loads reaches the outputs unchopped. With an A_VT of
+       8.3 mV um (SKY130 pfet pair) and loads of 100 to 1000 um2, its
+       input-referred 3 sigma is 0.3 to 1 mV, which is 30 to 100 times the
+       10 uV limit.
+     - A second output chopper is placed at the PMOS cascode sources, as in
+       *A Low-Power Thermal Wind Sensor in CMOS Technology*, section 5.2.3
+       (the 4 f_ch of equation 5-27). Its feedthrough and cascode terms are
+       budgeted.
+     - Offset bench on the schematic with a 1 mV VT shift on one PMOS load,
+       which must move the reading by less than 1 uV. To be built in step 6,
+       not built yet.
+   * - R2
+     - The cascode-mismatch offset term was understated
+     - high
+     - The folding node's resistance is the sink stack in parallel with the
+       input device, so gm_in R_node cannot exceed the input device's gm/gds.
+       With a single SKY130 sink at L = 4 um (2 to 5 MOhm at 4 uA) and a
+       20 um2 cascode pair (sigma of v_d about 1 mV), this term alone reaches
+       30 to 80 uV at 3 sigma.
+     - R_node is taken as the parallel resistance, and v_d includes the
+       switch on-resistance mismatch times the branch current. The sinks are
+       cascoded on both kits, the input pair is long, and the cascodes are
+       sized from their share of the 5 uV offset budget.
+     - Offset bench with 1 mV in series with one NMOS cascode gate, whose
+       reading must agree with the sizer's predicted term within 25 %. To be
+       built in step 6, not built yet.
+   * - R3
+     - SG13G2 could not meet noise and swing at the planned currents
+     - high
+     - At ff, 50 C and 1.08 V the five-device stack leaves about 0.28 V of
+       saturation voltage for the sinks and loads at 0.8 V of swing, which
+       puts them near a gm/ID of 12 to 18. With a gm_in of 40 uS the
+       input-referred white noise is 44 to 50 nV/rtHz against the
+       40 nV/rtHz limit.
+     - Each kit has its own budget (Budgets section of *alosizer
+       architecture*), with gm_in about 80 uS on SG13G2 and 50 uS on SKY130
+       and the folded branches at half the input current. The supply current
+       stays near 25 uA.
+     - The sizer's predicted noise and swing at ff_50_1v08, then
+       ``signoff sim integrator_sg13g2 noise --corner ff_50_1v08
+       --schematic`` and the swing bench. To be built in step 8, not built
+       yet.
+   * - R4
+     - No integrating capacitor fits the area and keeps the loop inside the
+       swing
+     - high
+     - The 40 mK thermal swing at 25 mW of *A Low-Power Thermal Wind Sensor
+       in CMOS Technology*, section 3.4.3, gives a thermopile tone of 0.24 to
+       0.48 mV near 20 Hz. With the gm_in of R3 and C_int capped by the area
+       (about 100 pF on SKY130 and 75 pF on SG13G2), the integrator output in
+       the loop would reach 1 to 3 V, well beyond the 0.8 V swing.
+     - C_int is the largest MIM that the area allows, drawn over the quiet
+       devices. The loop model runs with the integrator's real clamp and pole
+       before the SKY130 block is sized, and its numbers set the gain target.
+       The documentation states the conflict between noise, area and the
+       loop's linear range with those numbers.
+     - ``alosizer loop`` at 25 mW with the sized figures, which prints the
+       integrator's peak output next to the measured swing and is checked
+       once by hand against the tone amplitude times gm/(2 pi f C_int). The
+       model is to be built in step 3 and first run with sized figures after
+       step 4, not built yet.
+   * - R5
+     - The offset servo measured its own transient
+     - high
+     - Started from the static-phase operating point at minus the raw offset
+       (about 1 mV), with the block's 12 to 40 Hz pole inside a 200 Hz servo
+       loop and about 10 degrees of phase margin, the bench would read 100 to
+       450 uV after 48 periods for a true residual of 2 uV. A raw offset
+       beyond the 1 mV clamp leaves the operating point unsolvable.
+     - The servo is proportional-integral with at least 60 degrees of phase
+       margin with the block's real pole. It starts at zero correction with
+       the outputs at ``vcm`` (``.ic``) and runs long enough to settle from
+       3 sigma of raw offset to within 0.5 uV.
+     - A readback test on a mismatch sample with 1 mV behind the input
+       chopper and 20 uV injected, which must read 20 uV within 1 uV, and a
+       settling test whose readings at the standard length and at 2.5 times
+       it must differ by less than 0.5 uV. To be built in step 6, not built
+       yet.
+   * - R6
+     - CI ran past 60 minutes on two cores
+     - high
+     - 240 offset transients, 80 mismatch AC runs, 80 quantizer offset runs,
+       and DRC, LVS and extraction of four blocks and the rebuilt fault
+       copies came to 63 to 77 minutes on two cores. The SKY130 models take
+       about 2 s to load per run, and the SG13G2 PSP models simulate about
+       twice as slowly.
+     - Every run is counted in the CI table and has a time budget (6 s for
+       the offset transient on the extracted netlist). The budgets are
+       measured with ``taskset -c 0,1``, and every CI stage prints its time.
+     - A timed ``.ci/run`` on two cores once the offset bench exists. To be
+       run in step 6, not run yet.
+   * - R7
+     - The other kit's tables cannot fail the gain row on SKY130
+     - high
+     - On SKY130 the SG13G2 NMOS table (gm/gds of 25 to 45) makes the sizer
+       lengthen the sinks and cascodes, where the real SKY130 NMOS has more
+       gain, so the gain row passes. On SG13G2 the SKY130 table shortens the
+       NMOS devices and the gain drops to about 64 dB, but a sizer that
+       stopped on an unreachable target would crash, and signoff does not
+       count a crash as a catch.
+     - The sizer never stops on a target it cannot meet. It writes its
+       closest design and lists the missed targets in its report. The fault
+       is planted on both kits, and where it survives it is listed with its
+       measured gain. The design is not changed to catch it.
+     - The ``other_kit_table`` fault entries of both integrator
+       configurations. To be built in step 9, not built yet.
+   * - R8
+     - Halving the input pair cannot fail the offset row
+     - high
+     - Halving the pair raises the raw offset by a factor of about 1.4 and
+       lowers gm by 10 to 20 %. Chopping removes the raw offset, so the
+       residual moves by 1 to 2 uV and stays under the 10 uV limit.
+     - No change to the design, which is not made worse to catch the fault.
+       The fault stays, and where it survives it is kept on the pending list
+       with its measured figures and the analysis, which blocks a release.
+       The sizer's predicted raw offset, which does respond, is compared with
+       ngspice.
+     - The ``half_input_pair`` fault entries, to be built in step 6, and the
+       raw-offset prediction test, to be built in step 2. Neither is built
+       yet.
+   * - R9
+     - The gain bench read the gain at its own servo's corner
+     - medium
+     - With the servo's corner three decades below the pole and the gain read
+       there, the servo's loop gain at the reading point is about one, so the
+       bench reads 3 dB low, or far lower when the ratio is taken against the
+       source. CMRR and PSRR read too high, and a Verilog-A comparison on the
+       same bench cannot see the error.
+     - Every ratio is taken from the block's own pins, and the servo's loop
+       gain is at most 0.01 at the frequency where the gain is read.
+     - The ``ac`` bench run on a behavioural integrator with a DC gain of
+       72.0 dB and a pole at 33.6 Hz, which must read 72.0 dB within 0.1 dB.
+       To be built in step 4, not built yet.
+   * - R10
+     - The quantizer sampled at the ripple's peak
+     - medium
+     - With the chopper and the quantizer both acting on the rising edge of
+       the 8192 Hz clock, every decision falls on a chopper edge, where the
+       triangular ripple of the chopped offset peaks (about 40 mV peak to
+       peak per mV of raw offset). Referred to the input this is about 6 uV
+       per mV of raw offset, and no row of the specification would see it.
+     - The chopper toggles on each rising edge (4096 Hz) and the quantizer
+       decides on each falling edge, in the middle of the chopper half
+       period (*A Low-Power Thermal Wind Sensor in CMOS Technology*,
+       Figure 5-4).
+     - The offset bench prints the output sampled on the falling edges, and
+       the ripple error there must be under 1 % of the ripple's peak. To be
+       built in step 6, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 28 34 20
+
+   * - Case
+     - Title
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - The value of vcm is never set
+     - The integrator and the quantizer would each choose their own common
+       mode. On SG13G2 at 1.08 V the integrator's output window (three
+       devices below the output and two above, the 0.28 V of saturation
+       voltage of the Budgets section of *alosizer architecture* split
+       between sink and load, 0.1 V per cascode and 50 mV margins) runs from
+       about 0.39 to 0.79 V and is centred near 0.59 V. At half supply
+       (0.54 V) the swing falls to about 0.6 V, while a quantizer designer
+       who reads only "common mode vcm" would test at half supply.
+     - ``vcm`` is an entry of each kit file, a fixed voltage at the centre of
+       the integrator's output window at the lowest supply. It is fixed
+       rather than a fraction of the supply because the lower edge of the
+       window is set by saturation voltages and does not move with the
+       supply, while the upper edge only gains room as the supply rises. The
+       SKY130 kit file holds ``vcm`` = 0.85 V from the same hand estimate
+       (the NMOS stack below the output has one more device than the PMOS
+       stack above), to be replaced by the window that the sizer computes in
+       step 4. The benches of the integrator and of the quantizer both read
+       ``vcm`` from the kit file, and the quantizer is tested at that common
+       mode.
+     - Not built yet. The SG13G2 kit file, which the characterisation of
+       step 2 needs, does not exist, and neither do the integrator benches
+       (step 4) or the quantizer benches (step 11). The case stays open on
+       the pending list in the reasons of the rows
+       ``quantizer_sky130:spec:decision``,
+       ``quantizer_sg13g2:spec:decision`` and
+       ``integrator_sg13g2:spec:swing``.
