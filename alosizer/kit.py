@@ -34,6 +34,9 @@ DEVICE_KEYS = {
 }
 
 
+SECTIONS_THAT_MAY_WAIT = ("layers", "labels", "pins", "rules")
+
+
 class KitError(Exception):
     pass
 
@@ -82,6 +85,7 @@ class Kit:
     layers: dict
     labels: dict
     pins: dict
+    missing: tuple = ()
 
     def __getattr__(self, key):
         data = object.__getattribute__(self, "data")
@@ -97,7 +101,12 @@ class Kit:
     def models(self):
         return self.data["models"]
 
+    def require(self, section):
+        if section in self.missing:
+            raise KitError(f"{self.source}: kit {self.name} has no {section} yet; the file lists them as missing")
+
     def rule(self, name):
+        self.require("rules")
         try:
             return self.rules[name]
         except KeyError:
@@ -140,26 +149,38 @@ def load_kit(name, directory=KIT_DIR):
     if data["grid"] <= 0 or data["supply"] <= 0:
         raise KitError(f"{source}: entries 'grid' and 'supply' must be positive")
 
-    layers = {key: _check_layer(source, f"layers.{key}", _lookup(data, f"layers.{key}")) for key in LAYERS}
-    labels = {key: _check_layer(source, f"labels.{key}", _lookup(data, f"labels.{key}")) for key in METALS}
-    pins = {key: _check_layer(source, f"pins.{key}", _lookup(data, f"pins.{key}")) for key in METALS}
+    missing = data.get("missing", [])
+    if not isinstance(missing, list) or any(item not in SECTIONS_THAT_MAY_WAIT for item in missing):
+        raise KitError(f"{source}: entry 'missing' must list some of {', '.join(SECTIONS_THAT_MAY_WAIT)}, not {missing!r}")
 
-    table = data.get("rules")
-    if not isinstance(table, dict):
-        raise KitError(f"{source}: missing entry 'rules'")
+    def pairs(section, keys):
+        if section in missing:
+            return {}
+        return {key: _check_layer(source, f"{section}.{key}", _lookup(data, f"{section}.{key}")) for key in keys}
+
+    layers = pairs("layers", LAYERS)
+    labels = pairs("labels", METALS)
+    pins = pairs("pins", METALS)
+
     rules = {}
-    for key in RULES:
-        value = _check_value(source, f"rules.{key}", table.get(key), float)
-        if value <= 0:
-            raise KitError(f"{source}: entry 'rules.{key}' must be positive, not {value!r}")
-        rules[key] = value
-    for device in ("nmos", "pmos"):
-        for key in ("implant", "well"):
-            layer = data["devices"][device][key]
-            if layer and layer not in layers:
-                raise KitError(f"{source}: entry 'devices.{device}.{key}' names no layer: {layer!r}")
-    for key in ("bottom", "top", "cut"):
-        if data["devices"]["mim"][key] not in layers:
-            raise KitError(f"{source}: entry 'devices.mim.{key}' names no layer")
+    if "rules" not in missing:
+        table = data.get("rules")
+        if not isinstance(table, dict):
+            raise KitError(f"{source}: missing entry 'rules'")
+        for key in RULES:
+            value = _check_value(source, f"rules.{key}", table.get(key), float)
+            if value <= 0:
+                raise KitError(f"{source}: entry 'rules.{key}' must be positive, not {value!r}")
+            rules[key] = value
+    if "layers" not in missing:
+        for device in ("nmos", "pmos"):
+            for key in ("implant", "well"):
+                layer = data["devices"][device][key]
+                if layer and layer not in layers:
+                    raise KitError(f"{source}: entry 'devices.{device}.{key}' names no layer: {layer!r}")
+        for key in ("bottom", "top", "cut"):
+            if data["devices"]["mim"][key] not in layers:
+                raise KitError(f"{source}: entry 'devices.mim.{key}' names no layer")
 
-    return Kit(name=name, source=source, data=data, rules=rules, layers=layers, labels=labels, pins=pins)
+    return Kit(name=name, source=source, data=data, rules=rules, layers=layers, labels=labels, pins=pins,
+               missing=tuple(missing))

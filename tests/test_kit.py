@@ -73,3 +73,17 @@ def test_garbled_file_is_named(kit_copy):
     kit_copy.write_text(kit_copy.read_text() + "\n[rules\n")
     with pytest.raises(KitError, match="not readable as TOML"):
         load_kit("sky130", kit_copy.parent)
+
+
+def test_sg13g2_loads_without_drawing_rules():
+    kit = load_kit("sg13g2")
+    assert kit.supply == 1.2
+    assert kit.devices["nmos"]["model"] == "sg13_lv_nmos"
+    with pytest.raises(KitError, match="has no rules yet"):
+        kit.rule("poly.2")
+
+
+def test_missing_lists_only_sections_that_may_wait(kit_copy):
+    edit(kit_copy, 'grid = 0.005', 'grid = 0.005\nmissing = ["devices"]')
+    with pytest.raises(KitError, match="entry 'missing'"):
+        load_kit("sky130", kit_copy.parent)

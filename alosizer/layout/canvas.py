@@ -7,6 +7,8 @@ class Canvas:
     """Boxes in um on one cell, snapped to the kit's grid."""
 
     def __init__(self, kit, layout, cell):
+        kit.require("layers")
+        kit.require("rules")
         self.kit = kit
         self.layout = layout
         self.cell = cell
