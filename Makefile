@@ -1,10 +1,12 @@
 PYTHON ?= python3
 KIT ?= sky130
+KITS := sky130 sg13g2
+JOBS ?= 2
 CELLS := input_pair chopper mim_cint
 SOURCES := $(shell find alosizer -name '*.py' -o -name '*.toml')
 CONFIGS := signoff/integrator_sky130.toml
 
-.PHONY: all views test pytest signoff pending clean
+.PHONY: all views characterise test pytest signoff pending clean
 
 all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice)
 
@@ -13,6 +15,11 @@ build/$(KIT)/$(1)/$(1).spice: $(SOURCES)
 	$(PYTHON) -m alosizer build --kit $(KIT) --cell $(1) --out build
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+characterise: $(foreach kit,$(KITS),build/$(kit)/lut/mismatch.json)
+
+build/%/lut/mismatch.json: alosizer/characterise.py alosizer/spice.py alosizer/kit.py alosizer/kits/%.toml signoff/integrator_%.limits.toml
+	$(PYTHON) -m alosizer characterise --kit $* --out build --jobs $(JOBS)
 
 views: all
 	mkdir -p views/$(KIT)
@@ -33,6 +40,7 @@ stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s
 
 test:
 	@$(call stage,build,$(MAKE) --no-print-directory all)
+	@$(call stage,characterise,$(MAKE) --no-print-directory characterise)
 	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending

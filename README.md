@@ -19,9 +19,11 @@ On a fresh machine, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | builds the default kit's cells (SKY130) into `build/sky130/CELL/`: `CELL.gds`, `CELL.sch`, `CELL.spice` |
-| `make test` | builds, runs pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
+| `make test` | builds, characterises both kits, runs pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
 `make test` needs the Python packages of `pyproject.toml` (`python3 -m pip install numpy scipy jinja2 klayout matplotlib pytest`) and the machine's xschem, Magic, Netgen, KLayout, ngspice and `signoff`. `.ci/run` installs the packages and runs `make test` with the time of each stage.
+
+`make characterise` (or `python3 -m alosizer characterise --kit KIT`) sweeps the gm/ID tables of both kits at the four corners of each locked limits file into `build/KIT/lut/`, with the mismatch coefficients and plots. `python3 -m alosizer predict --kit KIT` compares the tool's predicted gm, white noise and offset with ngspice. Both are described in `doc/characterisation.rst`.
 
 `python3 -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
 
@@ -34,7 +36,10 @@ On a fresh machine, from the repository's root:
 | Path | Contents |
 |---|---|
 | `alosizer/kits/sky130.toml` | device names, model sections, supply, `vicm`, `vcm`, xschem symbols, GDS layers and every drawing rule that the primitives use |
+| `alosizer/kits/sg13g2.toml` | the same for SG13G2, without layers and drawing rules yet |
 | `alosizer/kit.py` | the kit loader, which names any missing or garbled entry |
+| `alosizer/characterise.py`, `alosizer/gmid.py` | ngspice sweeps of the gm/ID tables, and their lookup |
+| `alosizer/equations.py` | design equations |
 | `alosizer/blocks/integrator.py` | the cells' devices and nets |
 | `alosizer/layout/` | primitives and cell floorplans |
 | `alosizer/schematic.py` | xschem writer and netlister |
