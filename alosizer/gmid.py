@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
-from .characterise import KINDS, VSB, corners, grid, noise_grid, settings
+from .characterise import KINDS, VSB, corners, grid, settings
 
 SWEPT = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "vth", "vdsat")
 NOISE = ("sth_gm", "svg_fl_wl")

@@ -37,7 +37,6 @@ def device_gm(kit, table, corner, kind, gm, gm_id, l, folder):
         w, current, point = table.size(kind, gm, gm_id, l, vds)
         vds = point["vgs"]
     fingers = _fingers(w)
-    rail = "vdd" if kind == "pmos" else "0"
     lines = [f"* gm of one {kind}"] + _corner_lines(kit, corner)
     lines.append(f"vdd vdd 0 {corner['vdd']}")
     if kind == "nmos":
@@ -50,7 +49,6 @@ def device_gm(kit, table, corner, kind, gm, gm_id, l, folder):
               "write gm.raw", "quit", ".endc", ".end"]
     run(kit, folder, "\n".join(lines) + "\n", name="gm")
     simulated = float(read_raw(Path(folder) / "gm.raw")[0][f"{probe}[{name}]"][0]) * fingers
-    del rail
     return {"predicted": gm, "simulated": simulated, "w": w, "l": l, "current": current}
 
 
@@ -68,9 +66,9 @@ def pair_noise(kit, table, corner, gm_in, gm_id_in, l_in, gm_id_load, l_load, fo
     tail = vdd - 0.3
     gate = tail - point_in["vgs"]
     fingers_in, fingers_load = _fingers(w_in), _fingers(w_load)
-    lines = [f"* white noise of a pmos pair"] + _corner_lines(kit, corner)
+    lines = ["* white noise of a pmos pair"] + _corner_lines(kit, corner)
     lines += [f"vdd vdd 0 {vdd}", f"itail vdd tail {2 * current:.6e}",
-              f"vin inp inn dc 0 ac 1", f"vcm inn 0 {gate:.6f}",
+              "vin inp inn dc 0 ac 1", f"vcm inn 0 {gate:.6f}",
               _device(kit, "pmos", "xa", ("outn", "inp", "tail", "vdd"), w_in, l_in, fingers_in),
               _device(kit, "pmos", "xb", ("outp", "inn", "tail", "vdd"), w_in, l_in, fingers_in),
               _device(kit, "nmos", "xc", ("outn", "bias", "0", "0"), w_load, l_load, fingers_load),
@@ -93,9 +91,7 @@ def pair_noise(kit, table, corner, gm_in, gm_id_in, l_in, gm_id_load, l_load, fo
 
 def pair_offset(kit, avt_mv_um, abeta_pct_um, kind, w, l, current, samples, seed, folder):
     """Pelgrom sigma of a pair against a fixed-seed Monte Carlo of diode-connected pairs."""
-    from .spice import model_lines as lines_for
-
-    lines = [f"* offset of {samples} {kind} pairs"] + lines_for(kit, "tt", mismatch=True) + [".temp 27"]
+    lines = [f"* offset of {samples} {kind} pairs"] + model_lines(kit, "tt", mismatch=True) + [".temp 27"]
     supply = kit.supply
     lines.append(f"vdd vdd 0 {supply}")
     probes = []

@@ -142,9 +142,10 @@ First review
        with its measured figures and the analysis, which blocks a release.
        The sizer's predicted raw offset, which does respond, is compared with
        ngspice.
-     - The ``half_input_pair`` fault entries, to be built in step 6, and the
-       raw-offset prediction test, to be built in step 2. Neither is built
-       yet.
+     - The ``half_input_pair`` fault entries, to be built in step 6 and not
+       built yet. The raw-offset prediction of step 2 exists at device pair
+       level (``tests/test_predictions.py``, a 200-sample Monte Carlo of
+       8 um by 1 um pairs on both kits), not yet for the sized input pair.
    * - R9
      - The gain bench read the gain at its own servo's corner
      - medium

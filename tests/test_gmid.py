@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alosizer.characterise import KINDS, characterise_corner
+from alosizer.characterise import KINDS
 from alosizer.cli import main
 from alosizer.gmid import Table, TableError
 from alosizer.kit import KitError, load_kit
@@ -99,3 +99,19 @@ def test_regenerated_points_equal_the_committed_ones(tmp_path, name):
     for fresh, committed in zip(found, record["points"]):
         for key in module.QUANTITIES:
             assert fresh[key] == pytest.approx(committed[key], rel=1e-6), (committed, key)
+
+
+@pytest.mark.parametrize("centre", [0.3, 0.6])
+def test_inverse_lookup_takes_the_falling_side_of_the_peak(tmp_path, characterised, centre):
+    kit, corner, table, _ = characterised
+    with np.load(table.path) as data:
+        arrays = {key: data[key] for key in data.files}
+    width = 0.02
+    volts = arrays["vgs"][None, None, :, None]
+    # a peak of 20 at the centre, so gm/ID 10 is met once on each side of it
+    arrays["nmos_gm_id"] = np.broadcast_to(20 * np.exp(-(volts - centre) ** 2 / width),
+                                           arrays["nmos_gm_id"].shape).copy()
+    path = tmp_path / "peak.npz"
+    np.savez(path, **arrays)
+    vgs = Table(path, kit).vgs_for("nmos", 10.0, 1.0, kit.supply / 2)
+    assert vgs == pytest.approx(centre + np.sqrt(width * np.log(2)), abs=2e-3)

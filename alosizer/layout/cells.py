@@ -1,7 +1,7 @@
 from ..blocks import integrator
 from .canvas import Canvas, new_layout
 from .primitives import (TRACK_PITCH, TRACK_WIDTH, cc_pattern, guard_ring, mim_array, mos_row,
-                         pair_row, row_length, tap_stripe, via2)
+                         pair_row, tap_stripe, via2)
 
 COLUMN_WIDTH = 0.4
 COLUMN_PITCH = 0.9
@@ -66,16 +66,6 @@ def _pin(canvas, metal, net, box):
     x1, y1, x2, y2 = box
     size = min(x2 - x1, y2 - y1)
     canvas.label(metal, net, x1 + size / 2, y1 + size / 2, (x1, y1, x1 + size, y1 + size))
-
-
-def ring_tie(canvas, ring_outer, ring_width, net, tracks, placed):
-    """Carry each of the ring net's tracks over the ring's left side and drop a via1 there."""
-    from .primitives import via1
-    x = ring_outer[0] + ring_width / 2
-    for box in placed.get(net, []):
-        y = (box[1] + box[3]) / 2
-        canvas.box("met2", x - 0.2, box[1], box[0] + 0.3, box[3])
-        via1(canvas, x, y)
 
 
 def input_pair(kit, name="input_pair"):

@@ -165,11 +165,6 @@ def _column(canvas, layer, x, y_a, y_b, size, space):
     return canvas.cuts(layer, x - size / 2, y1, x + size / 2, y2, size, space)
 
 
-def track_span(vias, margin):
-    xs = [x for x, _ in vias]
-    return min(xs) - margin, max(xs) + margin
-
-
 def cc_pattern(fingers_a, fingers_b):
     """Units of two fingers around a shared drain, ABBA in the first row and BAAB in the second."""
     if fingers_a != fingers_b:
@@ -268,7 +263,7 @@ def mim_array(canvas, pattern, side, nets, x0, y0):
     cut_space = 1.0
     for row_index, row in enumerate(pattern):
         plate_bottom = y0 + bus + (clear - enclose) + row_index * pitch_y
-        below, above = channel_nets[row_index], channel_nets[row_index + 1]
+        below = channel_nets[row_index]
         for column_index, unit in enumerate(row):
             top, bottom = nets[unit]
             px = first_x + column_index * pitch_x
