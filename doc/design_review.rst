@@ -2,11 +2,11 @@ Design review
 =============
 
 The first table holds the findings of the design review of the first plan,
-*alosizer architecture*. The plan was reviewed against the requirements and
-against *A Low-Power Thermal Wind Sensor in CMOS Technology* before any circuit
+*alosizer architecture*. The findings were worked from the requirements and
+from *A Low-Power Thermal Wind Sensor in CMOS Technology* before any circuit
 of the design was simulated, so every figure in the table is an estimate that
 the named test or run must confirm. Step numbers refer to the Order of work
-section of *alosizer architecture*. No covering test exists yet.
+section of *alosizer architecture*.
 
 First review
 ------------
@@ -82,8 +82,8 @@ First review
        The documentation states the conflict between noise, area and the
        loop's linear range with those numbers.
      - ``alosizer loop`` at 25 mW with the sized figures, which prints the
-       integrator's peak output next to the measured swing and is checked
-       once by hand against the tone amplitude times gm/(2 pi f C_int). The
+       integrator's peak output next to the measured swing, compared once
+       with a hand calculation of the tone amplitude times gm/(2 pi f C_int). The
        model is to be built in step 3 and first run with sized figures after
        step 4, not built yet.
    * - R5
