@@ -97,6 +97,19 @@ def predict_command(arguments):
         print(f"{name:68s} predicted {predicted:8.3f} simulated {simulated:8.3f} error {simulated / predicted - 1:+.1%}")
 
 
+def loop_command(arguments):
+    from . import loop
+
+    kit = load_kit(arguments.kit)
+    integrator = loop.load_integrator(kit.name)
+    if arguments.study:
+        lines, _ = loop.study(kit, integrator)
+    else:
+        lines = loop.report(kit, integrator, arguments.out)
+    for line in lines:
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alosizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -116,6 +129,11 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.add_argument("--out", default="build")
     command.set_defaults(run=predict_command)
+    command = commands.add_parser("loop", help="behavioural model of the thermal sigma-delta loop")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--out", default="build")
+    command.add_argument("--study", action="store_true", help="sweep C_int and the DC gain with the integrator clamped")
+    command.set_defaults(run=loop_command)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -25,6 +25,8 @@ On a fresh machine, from the repository's root:
 
 `make characterise` (or `python3 -m alosizer characterise --kit KIT`) sweeps the gm/ID tables of both kits at the four corners of each locked limits file into `build/KIT/lut/`, with the mismatch coefficients and plots. `python3 -m alosizer predict --kit KIT` compares the tool's predicted gm, white noise and offset with ngspice. Both are described in `doc/characterisation.rst`.
 
+`python3 -m alosizer loop --kit KIT [--study]` runs the behavioural model of the thermal sigma-delta loop with the integrator's budget figures, and the study that chose C_int and the gain target in `designs/` (`doc/loop_model.rst`).
+
 `python3 -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
 
 ## Sign-off
@@ -40,6 +42,8 @@ On a fresh machine, from the repository's root:
 | `alosizer/kit.py` | the kit loader, which names any missing or garbled entry |
 | `alosizer/characterise.py`, `alosizer/gmid.py` | ngspice sweeps of the gm/ID tables, and their lookup |
 | `alosizer/equations.py` | design equations |
+| `alosizer/loop.py` | behavioural model of the thermal sigma-delta loop |
+| `designs/` | loop parameters per kit, and the chosen C_int and gain target of the integrator |
 | `alosizer/blocks/integrator.py` | the cells' devices and nets |
 | `alosizer/layout/` | primitives and cell floorplans |
 | `alosizer/schematic.py` | xschem writer and netlister |
