@@ -359,3 +359,8 @@ Not done
   thermopile's 4 k T R, under which quantization noise, and so the clamp, would matter more.
 * The preamplifier is ideal and does not saturate, and the quantizer has no offset or hysteresis.
 * Every integrator figure is the plan's budget. None is measured.
+* The capacitor values assume the MIM density of the kit over the whole area. The ``mim_cint`` cell
+  drawn so far holds 20 pF in 12568 um2 of box (1.6 fF/um2 on SKY130, against 2 fF/um2 of the MIM
+  itself, from ``signoff run signoff/integrator_sky130.toml``), so 100 pF in that array would need
+  about 63000 um2, over the 50000 um2 area row. The choice must be checked against the integrator's
+  floorplan when it is drawn.
