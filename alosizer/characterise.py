@@ -48,15 +48,18 @@ def settings(kit):
     return table
 
 
-def _instance(kit, kind, name, nodes, w, l):
+def instance(kit, kind, name, nodes, w, l, fingers=1):
+    """Instance line of W um in parallel fingers, with the diffusion areas of a 0.29 um contact column."""
     table = settings(kit)
     d, g, s, b = nodes
-    area = round(w * 0.29, 6)
-    return table["instance"].format(name=name, d=d, g=g, s=s, b=b, model=kit.devices[kind]["model"],
-                                    w=w, l=l, area=area, perimeter=round(2 * (w + 0.29), 6))
+    finger = round(w / fingers, 4)
+    area = round(finger * 0.29, 6)
+    line = table["instance"].format(name=name, d=d, g=g, s=s, b=b, model=kit.devices[kind]["model"],
+                                    w=finger, l=l, area=area, perimeter=round(2 * (finger + 0.29), 6))
+    return line if fingers == 1 else f"{line} m={fingers}"
 
 
-def _probe(kit, kind, name):
+def probe_path(kit, kind, name):
     return settings(kit)["probe"].format(name=name.lower(), model=kit.devices[kind]["model"])
 
 
@@ -72,12 +75,12 @@ def _supplies(kit):
             "egp gp 0 g 0 -1", "edp dp 0 d 0 -1", "ebp bp 0 b 0 -1"]
 
 
-def _save_lines(vectors, per_line=40):
+def save_lines(vectors, per_line=40):
     # ngspice drops a save line of many thousand characters without a word
     return ["save " + " ".join(vectors[start:start + per_line]) for start in range(0, len(vectors), per_line)]
 
 
-def sweep_deck(kit, corner, lengths):
+def sweep_deck(kit, corner, lengths, extra=()):
     table = settings(kit)
     volts = grid(kit)
     lines = [f"* gm/ID sweep of {kit.name} at {corner['name']}"] + model_lines(kit, corner["process"])
@@ -85,11 +88,11 @@ def sweep_deck(kit, corner, lengths):
     saves = []
     for kind, index, length, name in _devices(kit, lengths):
         nodes = ("d", "g", "0", "b") if kind == "nmos" else ("dp", "gp", "0", "bp")
-        lines.append(_instance(kit, kind, name, nodes, table["width"], length))
-        probe = _probe(kit, kind, name)
-        saves += [f"{probe}[{table['names'][quantity]}]" for quantity in QUANTITIES]
+        lines.append(instance(kit, kind, name, nodes, table["width"], length))
+        probe = probe_path(kit, kind, name)
+        saves += [f"{probe}[{table['names'][quantity]}]" for quantity in QUANTITIES + tuple(extra)]
     stop = volts[-1]
-    lines += [".control", "set filetype=binary", "set appendwrite"] + _save_lines(saves)
+    lines += [".control", "set filetype=binary", "set appendwrite"] + save_lines(saves)
     for vsb in VSB:
         lines += [f"alter vb dc={-vsb}", f"dc vg 0 {stop} {STEP} vd 0 {stop} {STEP}", "write sweep.raw"]
     lines += ["quit", ".endc", ".end"]
@@ -105,7 +108,7 @@ def noise_deck(kit, corner, lengths):
     for kind, index, length, name in _devices(kit, lengths):
         drain = f"n{name}"
         nodes = (drain, "g", "0", "0") if kind == "nmos" else (drain, "gp", "0", "0")
-        lines.append(_instance(kit, kind, name, nodes, table["width"], length))
+        lines.append(instance(kit, kind, name, nodes, table["width"], length))
         lines.append(f"vm{name} {'d' if kind == 'nmos' else 'dp'} {drain} 0")
         # the drain current as a voltage, so that .noise gives its density
         lines.append(f"h{name} o{name} 0 vm{name} 1")
@@ -133,7 +136,7 @@ def _assemble(kit, plots, lengths):
     arrays = {}
     width = table["width"]
     for kind, index, length, name in _devices(kit, lengths):
-        probe = _probe(kit, kind, name)
+        probe = probe_path(kit, kind, name)
         for quantity in QUANTITIES:
             key = f"{probe}[{table['names'][quantity]}]"
             stack = []
@@ -205,11 +208,7 @@ def characterise_corner(kit, corner, out, lengths=None):
     times = {}
     names = table["names"]
     extra = ["sid", "sfl"] if table["noise"] == "operating_point" else []
-    deck = sweep_deck(kit, corner, lengths)
-    if extra:
-        probes = [f"{_probe(kit, kind, name)}[{names[item]}]" for kind, _, _, name in _devices(kit, lengths)
-                  for item in extra]
-        deck = deck.replace("\nsave ", "\n" + "\n".join(_save_lines(probes)) + "\nsave ", 1)
+    deck = sweep_deck(kit, corner, lengths, extra)
     raw = folder / "sweep.raw"
     if raw.exists():
         raw.unlink()
@@ -231,7 +230,7 @@ def characterise_corner(kit, corner, out, lengths=None):
             thermal = np.full((len(lengths), len(vgs), len(vds)), np.nan)
             flicker = np.full_like(thermal, np.nan)
             for _, index, length, name in (item for item in _devices(kit, lengths) if item[0] == kind):
-                probe = _probe(kit, kind, name)
+                probe = probe_path(kit, kind, name)
                 sid = plots[0][f"{probe}[{names['sid']}]"].reshape(count, count).T
                 sfl = plots[0][f"{probe}[{names['sfl']}]"].reshape(count, count).T
                 gm = tables[f"{kind}_gm"][index, 0]
@@ -260,13 +259,13 @@ def mismatch_deck(kit, pairs):
                 for side in "ab":
                     name = f"x{kind[0]}{area_index}_{pair}{side}"
                     nodes = ("d", "d", "0", "0") if kind == "nmos" else ("dp", "gp", "0", "0")
-                    lines.append(_instance(kit, kind, name, nodes, w, l))
-                    probe = _probe(kit, kind, name)
+                    lines.append(instance(kit, kind, name, nodes, w, l))
+                    probe = probe_path(kit, kind, name)
                     saves += [f"{probe}[{table['names']['vth']}]", f"{probe}[{table['names']['id']}]",
                               f"{probe}[{table['names']['gm']}]"]
     # a one-point sweep, because saved device quantities reach the raw file from dc but not from op
     bias = f"{kit.supply * 0.75:g}"
-    lines += [".control", "set filetype=binary"] + _save_lines(saves) + [f"dc vdd {bias} {bias} 1",
+    lines += [".control", "set filetype=binary"] + save_lines(saves) + [f"dc vdd {bias} {bias} 1",
               "write mismatch.raw", "quit", ".endc", ".end"]
     return "\n".join(lines).replace("dc {0}", f"dc {bias}") + "\n"
 
@@ -289,7 +288,7 @@ def mismatch_coefficients(kit, out, pairs=100, seed=1):
             for pair in range(pairs):
                 values = []
                 for side in "ab":
-                    probe = _probe(kit, kind, f"x{kind[0]}{area_index}_{pair}{side}")
+                    probe = probe_path(kit, kind, f"x{kind[0]}{area_index}_{pair}{side}")
                     values.append([abs(plot[f"{probe}[{names[item]}]"][0]) for item in ("vth", "id", "gm")])
                 (vt_a, id_a, gm_a), (vt_b, id_b, gm_b) = values
                 delta_vt = vt_a - vt_b

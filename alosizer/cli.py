@@ -88,7 +88,7 @@ def predict_command(arguments):
                      result["simulated"]))
         for kind in ("nmos", "pmos"):
             values = coefficients[kind]
-            result = predictions.pair_offset(kit, values["avt_mv_um"], values["abeta_pct_um"], kind, 8.0, 1.0, 2e-6,
+            result = predictions.pair_offset(kit, values["avt_mv_um"], kind, 8.0, 1.0, 2e-6,
                                              200, 2, f"{scratch}/offset_{kind}")
             rows.append((f"offset sigma of an 8 um by 1 um {kind} pair, 200 samples (mV)", result["predicted"],
                          result["simulated"]))

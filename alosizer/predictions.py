@@ -4,26 +4,12 @@ from pathlib import Path
 import numpy as np
 
 from . import equations
-from .characterise import settings
+from .characterise import instance, probe_path, save_lines, settings
 from .spice import model_lines, read_raw, run
-
-
-def _device(kit, kind, name, nodes, w, l, fingers=1):
-    template = settings(kit)["instance"]
-    d, g, s, b = nodes
-    finger = w / fingers
-    area = round(finger * 0.29, 6)
-    line = template.format(name=name, d=d, g=g, s=s, b=b, model=kit.devices[kind]["model"], w=round(finger, 4),
-                           l=l, area=area, perimeter=round(2 * (finger + 0.29), 6))
-    return f"{line} m={fingers}"
 
 
 def _fingers(w, most=20.0):
     return max(1, math.ceil(w / most))
-
-
-def _probe(kit, kind, name):
-    return settings(kit)["probe"].format(name=name.lower(), model=kit.devices[kind]["model"])
 
 
 def _corner_lines(kit, corner):
@@ -40,10 +26,10 @@ def device_gm(kit, table, corner, kind, gm, gm_id, l, folder):
     lines = [f"* gm of one {kind}"] + _corner_lines(kit, corner)
     lines.append(f"vdd vdd 0 {corner['vdd']}")
     if kind == "nmos":
-        lines += [_device(kit, kind, "xm", ("x", "x", "0", "0"), w, l, fingers), f"ibias vdd x {current:.6e}"]
+        lines += [instance(kit, kind, "xm", ("x", "x", "0", "0"), w, l, fingers), f"ibias vdd x {current:.6e}"]
     else:
-        lines += [_device(kit, kind, "xm", ("x", "x", "vdd", "vdd"), w, l, fingers), f"ibias x 0 {current:.6e}"]
-    probe = _probe(kit, kind, "xm")
+        lines += [instance(kit, kind, "xm", ("x", "x", "vdd", "vdd"), w, l, fingers), f"ibias x 0 {current:.6e}"]
+    probe = probe_path(kit, kind, "xm")
     name = settings(kit)["names"]["gm"]
     lines += [".control", "set filetype=binary", f"save {probe}[{name}]", f"dc vdd {corner['vdd']} {corner['vdd']} 1",
               "write gm.raw", "quit", ".endc", ".end"]
@@ -69,10 +55,10 @@ def pair_noise(kit, table, corner, gm_in, gm_id_in, l_in, gm_id_load, l_load, fo
     lines = ["* white noise of a pmos pair"] + _corner_lines(kit, corner)
     lines += [f"vdd vdd 0 {vdd}", f"itail vdd tail {2 * current:.6e}",
               "vin inp inn dc 0 ac 1", f"vcm inn 0 {gate:.6f}",
-              _device(kit, "pmos", "xa", ("outn", "inp", "tail", "vdd"), w_in, l_in, fingers_in),
-              _device(kit, "pmos", "xb", ("outp", "inn", "tail", "vdd"), w_in, l_in, fingers_in),
-              _device(kit, "nmos", "xc", ("outn", "bias", "0", "0"), w_load, l_load, fingers_load),
-              _device(kit, "nmos", "xd", ("outp", "bias", "0", "0"), w_load, l_load, fingers_load),
+              instance(kit, "pmos", "xa", ("outn", "inp", "tail", "vdd"), w_in, l_in, fingers_in),
+              instance(kit, "pmos", "xb", ("outp", "inn", "tail", "vdd"), w_in, l_in, fingers_in),
+              instance(kit, "nmos", "xc", ("outn", "bias", "0", "0"), w_load, l_load, fingers_load),
+              instance(kit, "nmos", "xd", ("outp", "bias", "0", "0"), w_load, l_load, fingers_load),
               # ideal common-mode loop on the load gates; it leaves the differential path alone
               f"ecm bias 0 value = {{ {point_load['vgs']:.6f} + 10 * ((v(outp) + v(outn)) / 2 - {out_cm:.4f}) }}",
               ".control", "noise v(outp, outn) vin dec 1 1e5 1e7", "setplot previous",
@@ -89,7 +75,7 @@ def pair_noise(kit, table, corner, gm_in, gm_id_in, l_in, gm_id_load, l_load, fo
             "w_in": w_in, "w_load": w_load, "current": current}
 
 
-def pair_offset(kit, avt_mv_um, abeta_pct_um, kind, w, l, current, samples, seed, folder):
+def pair_offset(kit, avt_mv_um, kind, w, l, current, samples, seed, folder):
     """Pelgrom sigma of a pair against a fixed-seed Monte Carlo of diode-connected pairs."""
     lines = [f"* offset of {samples} {kind} pairs"] + model_lines(kit, "tt", mismatch=True) + [".temp 27"]
     supply = kit.supply
@@ -99,14 +85,14 @@ def pair_offset(kit, avt_mv_um, abeta_pct_um, kind, w, l, current, samples, seed
         for side in "ab":
             node = f"g{sample}{side}"
             if kind == "nmos":
-                lines += [_device(kit, kind, f"x{sample}{side}", (node, node, "0", "0"), w, l),
+                lines += [instance(kit, kind, f"x{sample}{side}", (node, node, "0", "0"), w, l),
                           f"i{sample}{side} vdd {node} {current:.6e}"]
             else:
-                lines += [_device(kit, kind, f"x{sample}{side}", (node, node, "vdd", "vdd"), w, l),
+                lines += [instance(kit, kind, f"x{sample}{side}", (node, node, "vdd", "vdd"), w, l),
                           f"i{sample}{side} {node} 0 {current:.6e}"]
             probes.append(f"v({node})")
     lines += [".control", "set filetype=binary"]
-    lines += ["save " + " ".join(probes[start:start + 40]) for start in range(0, len(probes), 40)]
+    lines += save_lines(probes)
     lines += [f"dc vdd {supply} {supply} 1", "write offset.raw", "quit", ".endc", ".end"]
     run(kit, folder, "\n".join(lines) + "\n", seed=seed, name="offset")
     plot = read_raw(Path(folder) / "offset.raw")[0]

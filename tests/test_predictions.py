@@ -27,6 +27,6 @@ def test_pair_offset(tmp_path, characterised, kind):
     kit, corner, table, coefficients = characterised
     values = coefficients[kind]
     # 8 um by 1 um is none of the characterised areas
-    result = predictions.pair_offset(kit, values["avt_mv_um"], values["abeta_pct_um"], kind, 8.0, 1.0, 2e-6,
+    result = predictions.pair_offset(kit, values["avt_mv_um"], kind, 8.0, 1.0, 2e-6,
                                      200, 2, tmp_path)
     assert result["simulated"] == pytest.approx(result["predicted"], rel=OFFSET_TOLERANCE), result
