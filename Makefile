@@ -1,4 +1,6 @@
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/ready
 KIT ?= sky130
 KITS := sky130 sg13g2
 JOBS ?= 2
@@ -10,22 +12,28 @@ CONFIGS := signoff/integrator_sky130.toml
 
 all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice)
 
+# a fresh machine's python3 may be externally managed, so the project installs into its own environment
+$(READY): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
 define cell_rule
-build/$(KIT)/$(1)/$(1).spice: $(SOURCES)
+build/$(KIT)/$(1)/$(1).spice: $(SOURCES) $(READY)
 	$(PYTHON) -m alosizer build --kit $(KIT) --cell $(1) --out build
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
 characterise: $(foreach kit,$(KITS),build/$(kit)/lut/mismatch.json)
 
-build/%/lut/mismatch.json: alosizer/characterise.py alosizer/spice.py alosizer/kit.py alosizer/kits/%.toml signoff/integrator_%.limits.toml
+build/%/lut/mismatch.json: $(READY) alosizer/characterise.py alosizer/spice.py alosizer/kit.py alosizer/kits/%.toml signoff/integrator_%.limits.toml
 	$(PYTHON) -m alosizer characterise --kit $* --out build --jobs $(JOBS)
 
 views: all
 	mkdir -p views/$(KIT)
 	for cell in $(CELLS); do cp build/$(KIT)/$$cell/$$cell.sch views/$(KIT)/$$cell.sch; done
 
-pytest:
+pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -46,4 +54,4 @@ test:
 	@$(MAKE) --no-print-directory pending
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

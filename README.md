@@ -21,13 +21,13 @@ On a fresh machine, from the repository's root:
 | `make` | builds the default kit's cells (SKY130) into `build/sky130/CELL/`: `CELL.gds`, `CELL.sch`, `CELL.spice` |
 | `make test` | builds, characterises both kits, runs pytest, runs `signoff run` on every configuration and prints `signoff/pending` |
 
-`make test` needs the Python packages of `pyproject.toml` (`python3 -m pip install numpy scipy jinja2 klayout matplotlib pytest`) and the machine's xschem, Magic, Netgen, KLayout, ngspice and `signoff`. `.ci/run` installs the packages and runs `make test` with the time of each stage.
+On first use `make` creates a virtual environment in `.venv/` from the machine's `python3` and installs the project with the packages of `pyproject.toml` into it, so both commands work where the system interpreter is externally managed. The EDA tools are the machine's: xschem, Magic, Netgen, KLayout, ngspice and `signoff`. `.ci/run` installs `python3-venv` where it is missing and runs `make test` with the time of each stage.
 
-`make characterise` (or `python3 -m alosizer characterise --kit KIT`) sweeps the gm/ID tables of both kits at the four corners of each locked limits file into `build/KIT/lut/`, with the mismatch coefficients and plots. `python3 -m alosizer predict --kit KIT` compares the tool's predicted gm, white noise and offset with ngspice. Both are described in `doc/characterisation.rst`.
+`make characterise` (or `.venv/bin/python -m alosizer characterise --kit KIT`) sweeps the gm/ID tables of both kits at the four corners of each locked limits file into `build/KIT/lut/`, with the mismatch coefficients and plots. `.venv/bin/python -m alosizer predict --kit KIT` compares the tool's predicted gm, white noise and offset with ngspice. Both are described in `doc/characterisation.rst`.
 
-`python3 -m alosizer loop --kit KIT [--study]` runs the behavioural model of the thermal sigma-delta loop with the integrator's budget figures, and the study that chose C_int and the gain target in `designs/` (`doc/loop_model.rst`).
+`.venv/bin/python -m alosizer loop --kit KIT [--study]` runs the behavioural model of the thermal sigma-delta loop with the integrator's budget figures, and the study that chose C_int and the gain target in `designs/` (`doc/loop_model.rst`).
 
-`python3 -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
+`.venv/bin/python -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
 
 ## Sign-off
 
