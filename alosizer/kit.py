@@ -6,20 +6,6 @@ from pathlib import Path
 
 KIT_DIR = Path(__file__).parent / "kits"
 
-LAYERS = ("nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "li", "mcon",
-          "met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm")
-METALS = ("li", "met1", "met2", "met3", "met4")
-RULES = (
-    "difftap.1", "difftap.3", "poly.1a", "poly.2", "poly.7", "poly.8",
-    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a",
-    "licon.11", "licon.14", "licon.15", "npc.1",
-    "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2",
-    "m1.1", "m1.2", "m1.4", "m1.5", "m1.6", "via.1a", "via.2", "via.4a", "via.5a",
-    "m2.1", "m2.2", "m2.4", "m2.5", "m2.6", "via2.1a", "via2.2", "via2.4", "via2.5",
-    "m3.1", "m3.2", "m3.4", "m3.6", "via3.1", "via3.2", "via3.4", "via3.5",
-    "m4.1", "m4.2", "m4.3", "capm.1", "capm.2b", "capm.3", "capm.4", "capm.5", "capm.11",
-    "nwell.1", "nwell.2a", "nwell.5", "nwell.7", "nsd.1", "nsd.5a",
-)
 SCALARS = {
     "name": str, "signoff_kit": str, "pdk": str, "supply": float, "grid": float,
     "vicm": float, "vcm": float,
@@ -27,14 +13,57 @@ SCALARS = {
     "models.mismatch": str, "xschem.rc": str, "xschem.symbols": str,
 }
 DEVICE_KEYS = {
-    "nmos": {"model": str, "symbol": str, "implant": str, "well": str},
-    "pmos": {"model": str, "symbol": str, "implant": str, "well": str},
+    "nmos": {"model": str, "symbol": str},
+    "pmos": {"model": str, "symbol": str},
     "mim": {"model": str, "symbol": str, "density_ff_um2": float, "perimeter_ff_um": float,
-            "bottom": str, "top": str, "cut": str, "unit_max_um": float},
+            "unit_max_um": float, "bottom": str, "mim": str, "cut": str, "top": str},
 }
+MOS_LAYER_LISTS = ("implant", "tap_implant", "well")
+MIM_LAYERS = ("bottom", "mim", "cut", "top")
 
+ROLES = ("diffusion", "tap_diffusion", "gate", "poly_contact_marker")
+ROLES_THAT_MAY_BE_EMPTY = ("poly_contact_marker",)
 
-SECTIONS_THAT_MAY_WAIT = ("layers", "labels", "pins", "rules")
+# meaning -> what the kit's rule limits
+RULES = {
+    "diffusion_width": "diffusion and tap width",
+    "gate_length": "poly width, the shortest gate",
+    "poly_space": "poly spacing",
+    "gate_extension": "diffusion extension past a gate",
+    "poly_endcap": "poly extension past diffusion",
+    "contact_diffusion_enclosure": "diffusion enclosure of a contact",
+    "contact_diffusion_end_enclosure": "diffusion enclosure of a contact, one direction",
+    "contact_tap_enclosure": "tap enclosure of a contact, one direction",
+    "contact_poly_enclosure": "poly enclosure of a contact",
+    "contact_poly_end_enclosure": "poly enclosure of a contact, one direction",
+    "contact_gate_space": "diffusion contact to gate",
+    "poly_contact_diffusion_space": "poly contact to diffusion",
+    "poly_contact_implant_space": "poly contact to a diffusion implant",
+    "poly_contact_marker_enclosure": "marker enclosure of a poly contact",
+    "poly_contact_marker_width": "marker width",
+    "implant_enclosure": "implant enclosure of diffusion and tap",
+    "well_enclosure": "well enclosure of its diffusion and tap",
+    "mim_width": "MIM width",
+    "mim_space": "MIM spacing on separate bottom plates",
+    "mim_bottom_enclosure": "bottom plate enclosure of the MIM",
+    "mim_bottom_space": "MIM spacing to an unrelated bottom-plate metal",
+    "mim_cut_size": "MIM via size",
+    "mim_cut_enclosure": "MIM enclosure of its via",
+}
+RULES_THAT_MAY_BE_ZERO = ("poly_contact_marker_enclosure", "poly_contact_marker_width",
+                          "poly_contact_implant_space")
+
+LEVEL_RULES = ("cut_size", "cut_space", "enclosure", "end_enclosure", "width", "space", "area")
+LEVEL_BELOW_RULES = ("below_enclosure", "below_end_enclosure")
+LEVEL_ZERO_ALLOWED = ("enclosure", "end_enclosure", "below_enclosure", "below_end_enclosure")
+
+DRAWING = (
+    "track_width", "track_pitch", "column_width", "column_pitch", "ring_clearance",
+    "source_drain_clearance", "gate_clearance", "stripe_clearance",
+    "mim_bus_width", "mim_spine_width", "mim_tab_width", "mim_tab_overlap", "mim_cut_gap", "mim_margin",
+)
+
+SECTIONS_THAT_MAY_WAIT = ("roles", "layers", "labels", "pins", "rules", "contact_stack", "metal_stack", "drawing")
 
 
 class KitError(Exception):
@@ -76,6 +105,57 @@ def _check_layer(source, key, value):
     return tuple(value)
 
 
+def _check_rule(source, key, value, zero_allowed=False):
+    """A rule is { um = value, rule = "foundry name" }, or um2 for an area."""
+    if value is None:
+        raise KitError(f"{source}: missing entry '{key}'")
+    unit = "um2" if key.endswith("area") else "um"
+    if not isinstance(value, dict) or set(value) != {unit, "rule"}:
+        raise KitError(f"{source}: entry '{key}' must be {{ {unit} = number, rule = \"name\" }}, not {value!r}")
+    number = _check_value(source, f"{key}.{unit}", value[unit], float)
+    name = _check_value(source, f"{key}.rule", value["rule"], str)
+    if not name.strip():
+        raise KitError(f"{source}: entry '{key}.rule' must name the kit's rule")
+    if number < 0 or (number == 0 and not zero_allowed):
+        raise KitError(f"{source}: entry '{key}' must be {'at least zero' if zero_allowed else 'positive'}, "
+                       f"not {number!r}")
+    return Rule(number, name)
+
+
+def _check_stated(source, table, key, stated, where):
+    """An empty layer role must carry a statement of why the kit has none."""
+    reasons = table.get("none", {})
+    if not isinstance(reasons, dict):
+        raise KitError(f"{source}: entry '{where}.none' must be a table of reasons")
+    reason = reasons.get(key)
+    if stated:
+        if not isinstance(reason, str) or not reason.strip():
+            raise KitError(f"{source}: entry '{where}.{key}' is empty; state why the kit has none "
+                           f"in '{where}.none.{key}'")
+    elif reason is not None:
+        raise KitError(f"{source}: entry '{where}.none.{key}' gives a reason for a layer that is there")
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    name: str
+
+
+@dataclass(frozen=True)
+class Level:
+    """One cut and the conductor above it; below_* are the lower conductor's enclosure of the cut."""
+    cut: str
+    metal: str
+    rules: dict
+
+    def __getattr__(self, key):
+        rules = object.__getattribute__(self, "rules")
+        if key in rules:
+            return rules[key].value
+        raise AttributeError(key)
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
@@ -85,6 +165,10 @@ class Kit:
     layers: dict
     labels: dict
     pins: dict
+    roles: dict
+    contacts: tuple
+    metals: tuple
+    drawing: dict
     missing: tuple = ()
 
     def __getattr__(self, key):
@@ -101,16 +185,60 @@ class Kit:
     def models(self):
         return self.data["models"]
 
-    def require(self, section):
-        if section in self.missing:
-            raise KitError(f"{self.source}: kit {self.name} has no {section} yet; the file lists them as missing")
+    def require(self, *sections):
+        for section in sections:
+            if section in self.missing:
+                raise KitError(f"{self.source}: kit {self.name} has no {section} yet; the file lists them as missing")
 
-    def rule(self, name):
+    def rule(self, meaning):
         self.require("rules")
         try:
-            return self.rules[name]
+            return self.rules[meaning].value
         except KeyError:
-            raise KitError(f"{self.source}: the code asked for rule '{name}', which the loader does not know") from None
+            raise KitError(f"{self.source}: the code asked for rule '{meaning}', which the loader does not know") from None
+
+    def rule_name(self, meaning):
+        self.rule(meaning)
+        return self.rules[meaning].name
+
+    def role(self, name):
+        self.require("roles")
+        if name not in self.roles:
+            raise KitError(f"{self.source}: the code asked for role '{name}', which the loader does not know")
+        return self.roles[name]
+
+    def layer_list(self, device, key):
+        if device not in ("nmos", "pmos") or key not in MOS_LAYER_LISTS:
+            raise KitError(f"{self.source}: the code asked for '{key}' of '{device}', which the loader does not know")
+        return list(self.devices[device][key])
+
+    @property
+    def first_metal(self):
+        self.require("contact_stack")
+        return self.contacts[-1].metal
+
+    def routing(self, step):
+        """The conductor `step` levels above the first metal (0 is the first metal itself)."""
+        self.require("contact_stack", "metal_stack")
+        if step == 0:
+            return self.contacts[-1]
+        if not 0 < step <= len(self.metals):
+            raise KitError(f"{self.source}: kit {self.name} has {len(self.metals)} metals above the first, "
+                           f"not {step}")
+        return self.metals[step - 1]
+
+    def level(self, metal):
+        self.require("contact_stack", "metal_stack")
+        for level in self.contacts + self.metals:
+            if level.metal == metal:
+                return level
+        raise KitError(f"{self.source}: no level of the kit's stacks is '{metal}'")
+
+    def choice(self, key):
+        self.require("drawing")
+        if key not in self.drawing:
+            raise KitError(f"{self.source}: the code asked for drawing entry '{key}', which the loader does not know")
+        return self.drawing[key]
 
     def path(self, key):
         text = _lookup(self.data, key)
@@ -124,6 +252,26 @@ class Kit:
     def snap_up(self, value):
         step = self.grid
         return round(math.ceil(value / step - 1e-6) * step, 6)
+
+
+def _stack(source, data, section, first_touches_diffusion):
+    table = data.get(section)
+    if not isinstance(table, list) or not table or not all(isinstance(item, dict) for item in table):
+        raise KitError(f"{source}: entry '{section}' must be a list of levels, lowest first")
+    levels = []
+    for index, item in enumerate(table):
+        where = f"{section}[{index}]"
+        below = () if (index == 0 and first_touches_diffusion) else LEVEL_BELOW_RULES
+        known = {"cut", "metal"} | set(LEVEL_RULES) | set(below)
+        for key in item:
+            if key not in known:
+                raise KitError(f"{source}: entry '{where}.{key}' is not a level entry")
+        cut = _check_value(source, f"{where}.cut", item.get("cut"), str)
+        metal = _check_value(source, f"{where}.metal", item.get("metal"), str)
+        rules = {key: _check_rule(source, f"{where}.{key}", item.get(key), key in LEVEL_ZERO_ALLOWED)
+                 for key in LEVEL_RULES + below}
+        levels.append(Level(cut, metal, rules))
+    return tuple(levels)
 
 
 def load_kit(name, directory=KIT_DIR):
@@ -143,7 +291,9 @@ def load_kit(name, directory=KIT_DIR):
     for device, keys in DEVICE_KEYS.items():
         for key, kind in keys.items():
             dotted = f"devices.{device}.{key}"
-            _check_value(source, dotted, _lookup(data, dotted), kind)
+            value = _check_value(source, dotted, _lookup(data, dotted), kind)
+            if key in MIM_LAYERS and not value:
+                raise KitError(f"{source}: entry '{dotted}' must name a layer")
     if data["name"] != name:
         raise KitError(f"{source}: entry 'name' is '{data['name']}', not '{name}'")
     if data["grid"] <= 0 or data["supply"] <= 0:
@@ -153,34 +303,105 @@ def load_kit(name, directory=KIT_DIR):
     if not isinstance(missing, list) or any(item not in SECTIONS_THAT_MAY_WAIT for item in missing):
         raise KitError(f"{source}: entry 'missing' must list some of {', '.join(SECTIONS_THAT_MAY_WAIT)}, not {missing!r}")
 
-    def pairs(section, keys):
+    # layer lists of each transistor type
+    named = []
+    for device in ("nmos", "pmos"):
+        table = data["devices"][device]
+        for key in MOS_LAYER_LISTS:
+            dotted = f"devices.{device}.{key}"
+            value = table.get(key)
+            if value is None:
+                raise KitError(f"{source}: missing entry '{dotted}'")
+            if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
+                raise KitError(f"{source}: entry '{dotted}' must be a list of layer names, not {value!r}")
+            _check_stated(source, table, key, not value, f"devices.{device}")
+            named += [(dotted, item) for item in value]
+    named += [(f"devices.mim.{key}", data["devices"]["mim"][key]) for key in MIM_LAYERS]
+
+    roles = {}
+    if "roles" not in missing:
+        table = data.get("roles")
+        if not isinstance(table, dict):
+            raise KitError(f"{source}: missing entry 'roles'")
+        for key in table:
+            if key not in ROLES and key != "none":
+                raise KitError(f"{source}: entry 'roles.{key}' is not a role the drawing uses")
+        for key in ROLES:
+            value = _check_value(source, f"roles.{key}", table.get(key), str)
+            if not value and key not in ROLES_THAT_MAY_BE_EMPTY:
+                raise KitError(f"{source}: entry 'roles.{key}' must name a layer")
+            if key in ROLES_THAT_MAY_BE_EMPTY:
+                _check_stated(source, table, key, not value, "roles")
+            roles[key] = value
+            if value:
+                named.append((f"roles.{key}", value))
+
+    contacts = metals = ()
+    if "contact_stack" not in missing:
+        contacts = _stack(source, data, "contact_stack", True)
+    if "metal_stack" not in missing:
+        metals = _stack(source, data, "metal_stack", False)
+    for section, levels in (("contact_stack", contacts), ("metal_stack", metals)):
+        for index, level in enumerate(levels):
+            named += [(f"{section}[{index}].cut", level.cut), (f"{section}[{index}].metal", level.metal)]
+    conductors = [level.metal for level in contacts + metals]
+    if contacts and metals:
+        mim = data["devices"]["mim"]
+        if mim["bottom"] not in conductors or mim["top"] not in conductors:
+            raise KitError(f"{source}: entries 'devices.mim.bottom' and 'devices.mim.top' must be metals of the stacks")
+        if conductors.index(mim["top"]) != conductors.index(mim["bottom"]) + 1:
+            raise KitError(f"{source}: entry 'devices.mim.top' must be the metal right above 'devices.mim.bottom'")
+
+    layers = {}
+    if "layers" not in missing:
+        table = data.get("layers")
+        if not isinstance(table, dict):
+            raise KitError(f"{source}: missing entry 'layers'")
+        layers = {key: _check_layer(source, f"layers.{key}", value) for key, value in table.items()}
+        for dotted, layer in named:
+            if layer not in layers:
+                raise KitError(f"{source}: entry '{dotted}' names no layer: {layer!r}")
+
+    def purposes(section):
         if section in missing:
             return {}
-        return {key: _check_layer(source, f"{section}.{key}", _lookup(data, f"{section}.{key}")) for key in keys}
+        if not contacts or not metals:
+            raise KitError(f"{source}: entry '{section}' needs both stacks, which the file lists as missing")
+        return {metal: _check_layer(source, f"{section}.{metal}", _lookup(data, f"{section}.{metal}"))
+                for metal in conductors}
 
-    layers = pairs("layers", LAYERS)
-    labels = pairs("labels", METALS)
-    pins = pairs("pins", METALS)
+    labels = purposes("labels")
+    pins = purposes("pins")
 
     rules = {}
     if "rules" not in missing:
         table = data.get("rules")
         if not isinstance(table, dict):
             raise KitError(f"{source}: missing entry 'rules'")
-        for key in RULES:
-            value = _check_value(source, f"rules.{key}", table.get(key), float)
+        for key in table:
+            if key not in RULES:
+                raise KitError(f"{source}: entry 'rules.{key}' is not a rule the drawing uses")
+        for key, meaning in RULES.items():
+            if key not in table:
+                raise KitError(f"{source}: missing entry 'rules.{key}' ({meaning})")
+            rules[key] = _check_rule(source, f"rules.{key}", table[key], key in RULES_THAT_MAY_BE_ZERO)
+        marker_rules = ("poly_contact_marker_enclosure", "poly_contact_marker_width")
+        if roles.get("poly_contact_marker") and any(rules[key].value == 0 for key in marker_rules):
+            raise KitError(f"{source}: the poly contact marker needs a positive width and enclosure")
+
+    drawing = {}
+    if "drawing" not in missing:
+        table = data.get("drawing")
+        if not isinstance(table, dict):
+            raise KitError(f"{source}: missing entry 'drawing'")
+        for key in table:
+            if key not in DRAWING:
+                raise KitError(f"{source}: entry 'drawing.{key}' is not a drawing entry")
+        for key in DRAWING:
+            value = _check_value(source, f"drawing.{key}", table.get(key), float)
             if value <= 0:
-                raise KitError(f"{source}: entry 'rules.{key}' must be positive, not {value!r}")
-            rules[key] = value
-    if "layers" not in missing:
-        for device in ("nmos", "pmos"):
-            for key in ("implant", "well"):
-                layer = data["devices"][device][key]
-                if layer and layer not in layers:
-                    raise KitError(f"{source}: entry 'devices.{device}.{key}' names no layer: {layer!r}")
-        for key in ("bottom", "top", "cut"):
-            if data["devices"]["mim"][key] not in layers:
-                raise KitError(f"{source}: entry 'devices.mim.{key}' names no layer")
+                raise KitError(f"{source}: entry 'drawing.{key}' must be positive, not {value!r}")
+            drawing[key] = value
 
     return Kit(name=name, source=source, data=data, rules=rules, layers=layers, labels=labels, pins=pins,
-               missing=tuple(missing))
+               roles=roles, contacts=contacts, metals=metals, drawing=drawing, missing=tuple(missing))

@@ -14,6 +14,8 @@ def mos_params(finger_w, l, fingers):
 
 def input_pair():
     size = mos_params(INPUT_PAIR["finger_w"], INPUT_PAIR["l"], INPUT_PAIR["fingers"])
+    # the layout's dummies, one at each end of both rows, off and with both diffusions on tail
+    dummy = mos_params(INPUT_PAIR["finger_w"], INPUT_PAIR["l"], 4)
     return Cell(
         name="input_pair",
         ports=[("gp", "in"), ("gn", "in"), ("dp", "inout"), ("dn", "inout"),
@@ -21,6 +23,7 @@ def input_pair():
         devices=[
             Device("MA", "pmos", {"d": "dp", "g": "gp", "s": "tail", "b": "vdd"}, dict(size)),
             Device("MB", "pmos", {"d": "dn", "g": "gn", "s": "tail", "b": "vdd"}, dict(size)),
+            Device("MD", "pmos", {"d": "tail", "g": "vdd", "s": "tail", "b": "vdd"}, dummy),
         ],
     ).check()
 
@@ -29,12 +32,17 @@ def chopper():
     size = mos_params(CHOPPER_SWITCH["finger_w"], CHOPPER_SWITCH["l"], 1)
     switches = [("M1", "bp", "ph1", "ap"), ("M2", "bn", "ph1", "an"),
                 ("M3", "bn", "ph2", "ap"), ("M4", "bp", "ph2", "an")]
+    # the layout's dummies, one at each end of both strips, off and with both diffusions on ap or an
+    dummy = mos_params(CHOPPER_SWITCH["finger_w"], CHOPPER_SWITCH["l"], 2)
+    dummies = [("MD1", "ap"), ("MD2", "an")]
     return Cell(
         name="chopper",
         ports=[("ap", "inout"), ("an", "inout"), ("bp", "inout"), ("bn", "inout"),
                ("ph1", "in"), ("ph2", "in"), ("vss", "inout")],
         devices=[Device(name, "nmos", {"d": d, "g": g, "s": s, "b": "vss"}, dict(size))
-                 for name, d, g, s in switches],
+                 for name, d, g, s in switches]
+        + [Device(name, "nmos", {"d": net, "g": "vss", "s": net, "b": "vss"}, dict(dummy))
+           for name, net in dummies],
     ).check()
 
 

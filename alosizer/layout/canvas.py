@@ -7,8 +7,7 @@ class Canvas:
     """Boxes in um on one cell, snapped to the kit's grid."""
 
     def __init__(self, kit, layout, cell):
-        kit.require("layers")
-        kit.require("rules")
+        kit.require("roles", "layers", "labels", "pins", "rules", "contact_stack", "metal_stack", "drawing")
         self.kit = kit
         self.layout = layout
         self.cell = cell

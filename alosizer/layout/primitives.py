@@ -1,7 +1,5 @@
+import math
 from dataclasses import dataclass, field
-
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
 
 
 @dataclass
@@ -12,67 +10,127 @@ class Row:
     length: float
     width: float
     flip: bool
-    gates: list = field(default_factory=list)       # (net, tag, x1, y1, x2, y2) of each gate over diff
-    dummies: list = field(default_factory=list)     # same, for dummy gates
-    vias: dict = field(default_factory=dict)        # net -> [(x, y)] of via1 landings on tracks
+    gates: list = field(default_factory=list)       # (net, tag, x1, y1, x2, y2) of each gate over diffusion
+    dummies: list = field(default_factory=list)     # (gate net, diffusion net, x1, y1, x2, y2) of each dummy
+    vias: dict = field(default_factory=dict)        # net -> [(x, y)] of via landings on tracks
+    ties: list = field(default_factory=list)        # (net, x, y) where a dummy gate's strap leaves its contact
     bbox: tuple = ()
 
 
-def via1(canvas, x, y):
-    kit = canvas.kit
-    half = kit.rule("via.1a") / 2
-    canvas.box("via1", x - half, y - half, x + half, y + half)
+def strap_width(kit):
+    """First-metal strap that covers a contact column and lands a via on a track."""
+    first, up = kit.routing(0), kit.routing(1)
+    return kit.snap_up(max(first.width, first.cut_size + 2 * first.enclosure,
+                           up.cut_size + 2 * up.below_enclosure))
 
 
-def via2(canvas, x, y, met3_width):
+def via_reach(kit):
+    up = kit.routing(1)
+    return up.cut_size / 2 + up.below_end_enclosure
+
+
+def track_via(canvas, x, y):
+    up = canvas.kit.routing(1)
+    half = up.cut_size / 2
+    canvas.box(up.cut, x - half, y - half, x + half, y + half)
+
+
+def column_via(canvas, x, y, width):
     kit = canvas.kit
-    half = kit.rule("via2.1a") / 2
-    canvas.box("via2", x - half, y - half, x + half, y + half)
-    reach = half + kit.rule("m3.4")
-    canvas.box("met3", x - met3_width / 2, y - reach, x + met3_width / 2, y + reach)
+    level = kit.routing(2)
+    half = level.cut_size / 2
+    canvas.box(level.cut, x - half, y - half, x + half, y + half)
+    reach = half + level.end_enclosure
+    canvas.box(level.metal, x - width / 2, y - reach, x + width / 2, y + reach)
+
+
+def pad_size(kit, level):
+    """Conductor over one cut of a lower contact level: long side across the row, area met."""
+    along = kit.snap_up(max(level.width, level.cut_size + 2 * level.end_enclosure))
+    across = level.cut_size + 2 * kit.snap_up(max(level.enclosure, (level.width - level.cut_size) / 2))
+    while along * across < level.area + 1e-9:
+        across += 2 * kit.grid
+    return along, round(across, 6)
+
+
+def strip_width(kit, level):
+    return kit.snap_up(max(level.width, level.cut_size + 2 * level.enclosure))
 
 
 def row_pitch(kit, l):
-    contact = kit.rule("licon.1")
-    region = 2 * kit.rule("licon.11") + contact
-    pad = max(l, contact + 2 * kit.rule("licon.8"))
-    li_pad = contact + 2 * kit.rule("li.5")
-    strap = kit.rule("via.1a") + 2 * kit.rule("via.4a")
-    return kit.snap_up(max(l + region, pad + kit.rule("poly.2"), li_pad + kit.rule("li.3"),
-                           strap + kit.rule("m1.2")))
+    """Gate pitch; the space between gates is an even number of grid steps, so a row is mirror symmetric."""
+    contact = kit.contacts[0]
+    candidates = [
+        l + 2 * kit.rule("contact_gate_space") + contact.cut_size,
+        max(l, contact.cut_size + 2 * kit.rule("contact_poly_enclosure")) + kit.rule("poly_space"),
+        strap_width(kit) + kit.routing(0).space,
+    ]
+    for level in kit.contacts[:-1]:
+        candidates.append(pad_size(kit, level)[0] + level.space)
+        candidates.append(strip_width(kit, level) + level.space)
+    steps = math.ceil((max(candidates) - l) / (2 * kit.grid) - 1e-6)
+    return round(l + 2 * steps * kit.grid, 6)
+
+
+def contact_inset(kit):
+    return max(kit.rule("contact_diffusion_end_enclosure"), kit.rule("contact_diffusion_enclosure"))
 
 
 def end_width(kit):
-    return kit.snap_up(kit.rule("licon.11") + kit.rule("licon.1") + kit.rule("licon.5c"))
+    return kit.snap_up(max(kit.rule("contact_gate_space") + kit.contacts[0].cut_size + contact_inset(kit),
+                           kit.rule("gate_extension")))
 
 
 def row_length(kit, l, gate_count):
     return 2 * end_width(kit) + (gate_count - 1) * row_pitch(kit, l) + l
 
 
+def gate_contact_top(kit, kind):
+    """Top of the poly contact, below the diffusion, with every pad clear of the source and drain conductors."""
+    contacts = kit.contacts
+    first_cut = contacts[0].cut_size
+    inset = contact_inset(kit)
+    limits = [kit.rule("poly_contact_diffusion_space")]
+    if kit.layer_list(kind, "implant") and kit.rule("poly_contact_implant_space") > 0:
+        limits.append(kit.rule("implant_enclosure") + kit.rule("poly_contact_implant_space"))
+    for level in contacts[:-1]:
+        _, across = pad_size(kit, level)
+        below = inset - level.end_enclosure - level.space
+        limits.append((across - first_cut) / 2 - below)
+    last = contacts[-1]
+    below = inset - last.end_enclosure - last.space
+    limits.append(last.cut_size / 2 + last.end_enclosure - first_cut / 2 - below)
+    return -kit.snap_up(max(limits))
+
+
 def mos_row(canvas, kind, w, l, gates, regions, x0, y0, sd_tracks, gate_tracks,
-            dummies=1, flip=False):
+            rail=None, dummies=1, flip=False):
     """One diffusion strip with gate fingers and dummy fingers at both ends.
 
     gates are (net, tag) per active finger, regions the nets of the diffusions between and around
-    them. Each dummy's gate and both diffusions are on the net of the row's end region, so it is a
-    shorted device. Source and drain straps go up to sd_tracks[net] (a y) on met2, gate straps down
-    to gate_tracks[net]; flip mirrors the row so that gates are contacted on top.
+    them. A dummy's gate is on the rail and both its diffusions are on the net of the row's end, so
+    no current flows through it. Source and drain straps go up to sd_tracks[net] (a y) on the first
+    metal, gate straps down to gate_tracks[net]; a dummy gate's strap is left to tie(). flip mirrors
+    the row so that gates are contacted on top.
     """
     kit = canvas.kit
     if len(regions) != len(gates) + 1:
         raise ValueError("a row needs one more diffusion region than gates")
-    if w < kit.rule("difftap.1") or l < kit.rule("poly.1a"):
+    if dummies and rail is None:
+        raise ValueError("dummy gates need the rail that turns them off")
+    if w < kit.rule("diffusion_width") or l < kit.rule("gate_length"):
         raise ValueError(f"finger of W {w} um and L {l} um is below the kit's minimum")
     w = kit.snap(w)
     l = kit.snap(l)
     left_end, right_end = regions[0], regions[-1]
-    all_gates = ([(left_end, "dummy")] * dummies + list(gates) + [(right_end, "dummy")] * dummies)
+    all_gates = [(rail, "dummy")] * dummies + list(gates) + [(rail, "dummy")] * dummies
     all_regions = [left_end] * dummies + list(regions) + [right_end] * dummies
     count = len(all_gates)
     pitch = row_pitch(kit, l)
     end = end_width(kit)
     length = row_length(kit, l, count)
+    contacts = kit.contacts
+    first_metal = contacts[-1]
 
     def ty(y):
         return y0 + (w - y if flip else y)
@@ -80,84 +138,100 @@ def mos_row(canvas, kind, w, l, gates, regions, x0, y0, sd_tracks, gate_tracks,
     def box(layer, x1, y1, x2, y2):
         return canvas.box(layer, x0 + x1, ty(y1), x0 + x2, ty(y2))
 
+    def strap(x, y_from, y_to):
+        half = strap_width(kit) / 2
+        canvas.box(first_metal.metal, x - half, y_from, x + half, y_to)
+
     row = Row(kind=kind, x0=x0, y0=y0, length=length, width=w, flip=flip)
-    device = kit.devices[kind]
-    contact = kit.rule("licon.1")
-    half = contact / 2
-    strap = kit.rule("via.1a") + 2 * kit.rule("via.4a")
-    via_reach = kit.rule("via.1a") / 2 + kit.rule("via.5a")
+    reach = via_reach(kit)
 
     # diffusion and implant
-    box("diff", 0, 0, length, w)
-    grow = kit.rule("nsd.5a")
-    box(device["implant"], -grow, -grow, length + grow, w + grow)
+    box(kit.role("diffusion"), 0, 0, length, w)
+    grow = kit.rule("implant_enclosure")
+    for implant in kit.layer_list(kind, "implant"):
+        box(implant, -grow, -grow, length + grow, w + grow)
 
     # source and drain columns
+    inset = contact_inset(kit)
     for index, net in enumerate(all_regions):
         if index == 0:
-            centre = kit.rule("licon.5c") + half
+            centre = inset + contacts[0].cut_size / 2
         elif index == count:
-            centre = length - kit.rule("licon.5c") - half
+            centre = length - inset - contacts[0].cut_size / 2
         else:
             centre = end + (index - 1) * pitch + l + (pitch - l) / 2
         centre = kit.snap(centre)
-        inset = kit.rule("licon.5c")
-        _column(canvas, "licon", x0 + centre, ty(inset), ty(w - inset), contact, kit.rule("licon.2"))
-        box("li", centre - half, inset - kit.rule("li.5"), centre + half, w - inset + kit.rule("li.5"))
-        _column(canvas, "mcon", x0 + centre, ty(inset), ty(w - inset), kit.rule("ct.1"), kit.rule("ct.2"))
+        for level in contacts:
+            _column(canvas, level.cut, x0 + centre, ty(inset), ty(w - inset), level.cut_size, level.cut_space)
+            if level is not first_metal:
+                half = strip_width(kit, level) / 2
+                box(level.metal, centre - half, inset - level.end_enclosure,
+                    centre + half, w - inset + level.end_enclosure)
         target = sd_tracks[net]
-        reach = target - ty(0) if not flip else ty(w) - target
-        # strap from the first mcon to beyond the track
-        if not flip:
-            canvas.box("met1", x0 + centre - strap / 2, ty(inset - kit.rule("m1.5")),
-                       x0 + centre + strap / 2, target + via_reach)
-        else:
-            canvas.box("met1", x0 + centre - strap / 2, target - via_reach,
-                       x0 + centre + strap / 2, ty(inset - kit.rule("m1.5")))
-        if reach <= 0:
+        start = ty(inset - first_metal.end_enclosure)
+        if (target - start) * (-1 if flip else 1) <= 0:
             raise ValueError(f"track of {net} lies inside the row")
-        via1(canvas, x0 + centre, target)
+        strap(x0 + centre, start, target + (-reach if flip else reach))
+        track_via(canvas, x0 + centre, target)
         row.vias.setdefault(net, []).append((x0 + centre, target))
 
     # gate fingers, contacted on one side
-    pad = max(l, contact + 2 * kit.rule("licon.8"))
-    licon_top = -kit.snap_up(kit.rule("licon.14") + 0.11)
-    licon_bottom = licon_top - contact
-    li_pad = contact + 2 * kit.rule("li.5")
+    first_cut = contacts[0].cut_size
+    top = gate_contact_top(kit, kind)
+    middle = top - first_cut / 2
+    pad = max(l, first_cut + 2 * kit.rule("contact_poly_enclosure"))
+    poly_end = kit.rule("contact_poly_end_enclosure")
+    # magic measures the end cap alone against the poly width
+    endcap = max(kit.rule("poly_endcap"), kit.rule("gate_length"))
     gate_centres = []
     for index, (net, tag) in enumerate(all_gates):
         left = end + index * pitch
         centre = kit.snap(left + l / 2)
         gate_centres.append(centre)
-        # magic measures the end cap alone against the poly width
-        endcap = max(kit.rule("poly.8"), kit.rule("poly.1a"))
-        box("poly", left, licon_top + kit.rule("licon.8a"), left + l, w + endcap)
-        box("poly", centre - pad / 2, licon_bottom - kit.rule("licon.8a"), centre + pad / 2,
-            licon_top + kit.rule("licon.8a"))
-        box("licon", centre - half, licon_bottom, centre + half, licon_top)
-        box("li", centre - li_pad / 2, licon_bottom - 0.03, centre + li_pad / 2, licon_top + 0.03)
-        box("mcon", centre - half, licon_bottom, centre + half, licon_top)
-        target = gate_tracks[net]
-        if not flip:
-            canvas.box("met1", x0 + centre - strap / 2, target - via_reach,
-                       x0 + centre + strap / 2, ty(licon_top + kit.rule("m1.5")))
+        box(kit.role("gate"), left, top + poly_end, left + l, w + endcap)
+        box(kit.role("gate"), centre - pad / 2, top - first_cut - poly_end, centre + pad / 2, top + poly_end)
+        for level in contacts:
+            half = level.cut_size / 2
+            box(level.cut, centre - half, middle - half, centre + half, middle + half)
+            if level is not first_metal:
+                along, across = pad_size(kit, level)
+                box(level.metal, centre - along / 2, middle - across / 2, centre + along / 2, middle + across / 2)
+        upper = ty(middle + first_metal.cut_size / 2 + first_metal.end_enclosure)
+        lower = ty(middle - first_metal.cut_size / 2 - first_metal.end_enclosure)
+        if tag == "dummy" and gate_tracks.get(net) is None:
+            strap(x0 + centre, lower, upper)
+            row.ties.append((net, x0 + centre, lower))
         else:
-            canvas.box("met1", x0 + centre - strap / 2, ty(licon_top + kit.rule("m1.5")),
-                       x0 + centre + strap / 2, target + via_reach)
-        via1(canvas, x0 + centre, target)
-        row.vias.setdefault(net, []).append((x0 + centre, target))
+            target = gate_tracks[net]
+            strap(x0 + centre, target + (reach if flip else -reach), upper)
+            track_via(canvas, x0 + centre, target)
+            row.vias.setdefault(net, []).append((x0 + centre, target))
         gate_box = (x0 + left, min(ty(0), ty(w)), x0 + left + l, max(ty(0), ty(w)))
-        (row.dummies if tag == "dummy" else row.gates).append((net, tag) + gate_box)
+        if tag == "dummy":
+            diffusion = left_end if index < dummies else right_end
+            row.dummies.append((net, diffusion) + gate_box)
+        else:
+            row.gates.append((net, tag) + gate_box)
 
-    # nitride poly cut over every poly contact
-    reach = kit.rule("licon.15")
-    npc_bottom = licon_bottom - reach
-    npc_top = max(licon_top + reach, npc_bottom + kit.rule("npc.1"))
-    box("npc", gate_centres[0] - half - reach, npc_bottom, gate_centres[-1] + half + reach, npc_top)
+    # marker over every poly contact, where the kit has one
+    marker = kit.role("poly_contact_marker")
+    if marker:
+        around = kit.rule("poly_contact_marker_enclosure")
+        bottom = top - first_cut - around
+        box(marker, gate_centres[0] - first_cut / 2 - around, bottom, gate_centres[-1] + first_cut / 2 + around,
+            max(top + around, bottom + kit.rule("poly_contact_marker_width")))
 
-    low = licon_bottom - kit.rule("licon.8a")
+    low = top - first_cut - poly_end
     row.bbox = (x0 - grow, min(ty(low), ty(w + grow)), x0 + length + grow, max(ty(low), ty(w + grow)))
     return row
+
+
+def tie(canvas, row, y):
+    """Carry each dummy gate's strap on the first metal to y, a rail's metal such as a ring side."""
+    half = strap_width(canvas.kit) / 2
+    metal = canvas.kit.first_metal
+    for _, x, start in row.ties:
+        canvas.box(metal, x - half, start, x + half, y)
 
 
 def _column(canvas, layer, x, y_a, y_b, size, space):
@@ -185,14 +259,24 @@ def pair_row(pattern, gate_nets, drain_nets, source):
     return gates, regions
 
 
-def guard_ring(canvas, kind, x1, y1, x2, y2):
-    """Closed tap ring around a box, with contacts, li and met1; an n-tap ring also draws the n-well.
+def ring_width(kit):
+    return kit.snap_up(kit.contacts[0].cut_size + 2 * kit.rule("contact_tap_enclosure"))
 
-    Returns the ring's outer box and the centre line of its met1.
+
+def _tap_contacts(canvas, x1, y1, x2, y2):
+    for level in canvas.kit.contacts:
+        canvas.cuts(level.cut, x1, y1, x2, y2, level.cut_size, level.cut_space)
+
+
+def guard_ring(canvas, kind, x1, y1, x2, y2):
+    """Closed ring of the body tap of `kind` devices around a box, contacted up to the first metal.
+
+    The ring carries the kind's tap implants and sits in its wells. Returns the ring's outer box
+    and its width.
     """
     kit = canvas.kit
-    contact = kit.rule("licon.1")
-    width = kit.snap_up(contact + 2 * kit.rule("licon.7"))
+    contact = kit.contacts[0].cut_size
+    width = ring_width(kit)
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     sides = [
         (x1 - width, y1 - width, x2 + width, y1),
@@ -200,129 +284,195 @@ def guard_ring(canvas, kind, x1, y1, x2, y2):
         (x1 - width, y1, x1, y2),
         (x2, y1, x2 + width, y2),
     ]
-    implant = "nsdm" if kind == "n" else "psdm"
-    grow = kit.rule("nsd.5a")
+    grow = kit.rule("implant_enclosure")
     for side in sides:
-        canvas.box("tap", *side)
-        canvas.box("li", *side)
-        canvas.box("met1", *side)
-        canvas.box(implant, side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow)
-    if kind == "n":
-        well = kit.rule("nwell.5")
-        canvas.box("nwell", outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+        canvas.box(kit.role("tap_diffusion"), *side)
+        for level in kit.contacts:
+            canvas.box(level.metal, *side)
+        for implant in kit.layer_list(kind, "tap_implant"):
+            canvas.box(implant, side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow)
+    well = kit.rule("well_enclosure")
+    for layer in kit.layer_list(kind, "well"):
+        canvas.box(layer, outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
 
     # contacts along the sides, clear of the corners
-    inset = kit.rule("licon.7")
+    inset = kit.rule("contact_tap_enclosure")
     for horizontal in sides[:2]:
-        canvas.cuts("licon", horizontal[0] + width, horizontal[1] + (width - contact) / 2,
-                    horizontal[2] - width, horizontal[1] + (width + contact) / 2, contact, kit.rule("licon.2"))
-        canvas.cuts("mcon", horizontal[0] + width, horizontal[1] + (width - contact) / 2,
-                    horizontal[2] - width, horizontal[1] + (width + contact) / 2, kit.rule("ct.1"), kit.rule("ct.2"))
+        _tap_contacts(canvas, horizontal[0] + width, horizontal[1] + (width - contact) / 2,
+                      horizontal[2] - width, horizontal[1] + (width + contact) / 2)
     for vertical in sides[2:]:
-        canvas.cuts("licon", vertical[0] + (width - contact) / 2, vertical[1] + inset,
-                    vertical[0] + (width + contact) / 2, vertical[3] - inset, contact, kit.rule("licon.2"))
-        canvas.cuts("mcon", vertical[0] + (width - contact) / 2, vertical[1] + inset,
-                    vertical[0] + (width + contact) / 2, vertical[3] - inset, kit.rule("ct.1"), kit.rule("ct.2"))
+        _tap_contacts(canvas, vertical[0] + (width - contact) / 2, vertical[1] + inset,
+                      vertical[0] + (width + contact) / 2, vertical[3] - inset)
     return outer, width
+
+
+def tap_stripe(canvas, kind, x1, x2, y):
+    """Tap strip across a ring, contacted up to the first metal and joined to the ring at both ends."""
+    kit = canvas.kit
+    contact = kit.contacts[0].cut_size
+    width = ring_width(kit)
+    bottom, top = y - width / 2, y + width / 2
+    canvas.box(kit.role("tap_diffusion"), x1, bottom, x2, top)
+    for level in kit.contacts:
+        canvas.box(level.metal, x1, bottom, x2, top)
+    grow = kit.rule("implant_enclosure")
+    for implant in kit.layer_list(kind, "tap_implant"):
+        canvas.box(implant, x1 - grow, bottom - grow, x2 + grow, top + grow)
+    _tap_contacts(canvas, x1 + width, y - contact / 2, x2 - width, y + contact / 2)
+    return (x1, bottom, x2, top)
+
+
+def route(canvas, rows, columns, top=None):
+    """Tracks on the metal above the first through every via of a net, and columns one metal higher.
+
+    columns maps a net to [(side, index)] with side "left" or "right" of the rows; a net with a column
+    has every track carried to it. A column runs from the net's lowest track to its highest, or up to
+    `top` when the upper half is drawn by turning this one about a centre at that height.
+    Returns the boxes drawn, {net: [box]} and {net + ":column": [box]}, and their extent.
+    """
+    kit = canvas.kit
+    track, column, pitch = kit.choice("track_width"), kit.choice("column_width"), kit.choice("column_pitch")
+    clearance = kit.choice("ring_clearance")
+    tracks = {}
+    for row in rows:
+        for net, vias in row.vias.items():
+            for x, y in vias:
+                tracks.setdefault(net, {}).setdefault(y, []).append(x)
+    left = min(row.bbox[0] for row in rows)
+    right = max(row.bbox[2] for row in rows)
+    column_x = {}
+    for net, places in columns.items():
+        if net not in tracks:
+            raise ValueError(f"a column is planned for {net}, which has no track")
+        for side, index in places:
+            if side == "left":
+                x = left - clearance / 2 - pitch * (index + 1)
+            elif side == "right":
+                x = right + clearance / 2 + pitch * (index + 1)
+            else:
+                raise ValueError(f"column side must be left or right, not {side!r}")
+            column_x.setdefault(net, []).append(kit.snap(x))
+
+    up = kit.routing(1)
+    margin = up.cut_size / 2 + up.end_enclosure
+    placed = {}
+    for net, by_y in tracks.items():
+        for y, xs in by_y.items():
+            x1, x2 = min(xs) - margin, max(xs) + margin
+            for x in column_x.get(net, []):
+                x1, x2 = min(x1, x - column / 2), max(x2, x + column / 2)
+                column_via(canvas, x, y, column)
+            placed.setdefault(net, []).append(canvas.box(up.metal, x1, y - track / 2, x2, y + track / 2))
+    level = kit.routing(2)
+    reach = level.cut_size / 2 + level.end_enclosure
+    for net, xs in column_x.items():
+        ys = sorted(tracks[net])
+        high = ys[-1] + reach if top is None else top
+        for x in xs:
+            placed.setdefault(net + ":column", []).append(
+                canvas.box(level.metal, x - column / 2, ys[0] - reach, x + column / 2, high))
+
+    boxes = [box for group in placed.values() for box in group] + [row.bbox for row in rows]
+    extent = (min(box[0] for box in boxes), min(box[1] for box in boxes),
+              max(box[2] for box in boxes), max(box[3] for box in boxes))
+    return placed, extent
 
 
 def mim_array(canvas, pattern, side, nets, x0, y0):
     """Square MIM units in rows; pattern holds 'A' or 'B' per unit, nets maps each to (top, bottom).
 
-    Each row has its top plates' buses on one side and its bottom plates' buses on the other, on met4
-    and met3 over each other, and alternate rows are mirrored so that neighbouring rows share a bus.
-    Returns the met4 spines: {net: box}.
+    Each row has its top plates' buses on one side and its bottom plates' buses on the other, on the
+    top and bottom-plate metals over each other, and alternate rows are mirrored so that neighbouring
+    rows share a bus. Returns the top-metal spines: {net: box}.
     """
     kit = canvas.kit
-    enclose = kit.rule("capm.3")
-    clear = kit.rule("capm.11")
-    gap = kit.snap_up(max(kit.rule("capm.2b"), clear + 0.2))
-    bus = 1.0
+    if side < kit.rule("mim_width"):
+        raise ValueError(f"a MIM unit of {side} um is below the kit's {kit.rule('mim_width')} um")
+    mim = kit.devices["mim"]
+    bottom_metal, top_metal = mim["bottom"], mim["top"]
+    joint = kit.level(top_metal)
+    enclose = kit.rule("mim_bottom_enclosure")
+    clear = kit.rule("mim_bottom_space")
+    extra = kit.choice("mim_margin")
+    gap = kit.snap_up(max(kit.rule("mim_space") - 2 * enclose, clear + extra))
+    bus = kit.choice("mim_bus_width")
+    spine = kit.choice("mim_spine_width")
+    tab = kit.choice("mim_tab_width")
+    overlap = kit.choice("mim_tab_overlap")
     plate = side + 2 * enclose
     channel = 2 * (clear - enclose) + bus
     pitch_x = plate + gap
     pitch_y = plate + channel
     columns = len(pattern[0])
     rows = len(pattern)
-    spine = 2.0
-    margin = clear + 0.5
+    margin = clear + extra
     left_spine = (x0, x0 + spine)
     first_x = x0 + spine + margin
     last_x = first_x + (columns - 1) * pitch_x + plate
     right_spine = (last_x + margin, last_x + margin + spine)
     top_net, bottom_net = nets["A"][0], nets["A"][1]
 
-    channel_nets = []
-    for index in range(rows + 1):
-        channel_nets.append(top_net if index % 2 == 0 else bottom_net)
+    channel_nets = [top_net if index % 2 == 0 else bottom_net for index in range(rows + 1)]
 
     def channel_y(index):
         return y0 + index * pitch_y + bus / 2
 
-    cut = kit.rule("via3.1")
-    cut_space = 1.0
+    cut = kit.rule("mim_cut_size")
+    inner = max(kit.rule("mim_cut_enclosure"), joint.enclosure) + extra / 2
     for row_index, row in enumerate(pattern):
         plate_bottom = y0 + bus + (clear - enclose) + row_index * pitch_y
         below = channel_nets[row_index]
         for column_index, unit in enumerate(row):
             top, bottom = nets[unit]
             px = first_x + column_index * pitch_x
-            canvas.box("met3", px, plate_bottom, px + plate, plate_bottom + plate)
+            canvas.box(bottom_metal, px, plate_bottom, px + plate, plate_bottom + plate)
             cx1, cy1 = px + enclose, plate_bottom + enclose
-            canvas.box("capm", cx1, cy1, cx1 + side, cy1 + side)
-            inner = kit.rule("capm.4") + 0.06
-            canvas.cuts("via3", cx1 + inner, cy1 + inner, cx1 + side - inner, cy1 + side - inner, cut, cut_space)
-            canvas.box("met4", cx1, cy1, cx1 + side, cy1 + side)
-            tab = 2.0
+            canvas.box(mim["mim"], cx1, cy1, cx1 + side, cy1 + side)
+            canvas.cuts(mim["cut"], cx1 + inner, cy1 + inner, cx1 + side - inner, cy1 + side - inner,
+                        cut, kit.choice("mim_cut_gap"))
+            canvas.box(top_metal, cx1, cy1, cx1 + side, cy1 + side)
             mid = px + plate / 2
-            # top plate tab on met4, bottom plate tab on met3, each to its net's channel
+
+            # top plate tab on the top metal, bottom plate tab on the bottom metal, each to its net's channel
             top_channel = row_index if below == top else row_index + 1
             bottom_channel = row_index if below == bottom else row_index + 1
             if top_channel == bottom_channel:
                 raise ValueError("a unit's plates would share a channel")
-            ty_ = channel_y(top_channel)
+            top_y = channel_y(top_channel)
             if top_channel == row_index:
-                canvas.box("met4", mid - tab / 2, ty_, mid + tab / 2, cy1 + 0.5)
+                canvas.box(top_metal, mid - tab / 2, top_y, mid + tab / 2, cy1 + overlap)
             else:
-                canvas.box("met4", mid - tab / 2, cy1 + side - 0.5, mid + tab / 2, ty_)
-            by_ = channel_y(bottom_channel)
+                canvas.box(top_metal, mid - tab / 2, cy1 + side - overlap, mid + tab / 2, top_y)
+            bottom_y = channel_y(bottom_channel)
             if bottom_channel == row_index:
-                canvas.box("met3", mid - tab / 2, by_, mid + tab / 2, plate_bottom + 0.5)
+                canvas.box(bottom_metal, mid - tab / 2, bottom_y, mid + tab / 2, plate_bottom + overlap)
             else:
-                canvas.box("met3", mid - tab / 2, plate_bottom + plate - 0.5, mid + tab / 2, by_)
+                canvas.box(bottom_metal, mid - tab / 2, plate_bottom + plate - overlap, mid + tab / 2, bottom_y)
 
     spines = {top_net: left_spine, bottom_net: right_spine}
     height = rows * pitch_y + bus
+    space = joint.space + extra
+    inset = 2 * extra
     for index, net in enumerate(channel_nets):
         yc = channel_y(index)
         own = spines[net]
         other = spines[bottom_net if net == top_net else top_net]
         if own[0] < other[0]:
-            x1, x2 = own[0], other[0] - kit.rule("m4.2") - 0.2
+            x1, x2 = own[0], other[0] - space
         else:
-            x1, x2 = other[1] + kit.rule("m4.2") + 0.2, own[1]
-        canvas.box("met4", x1, yc - bus / 2, x2, yc + bus / 2)
-        # met3 bus joined to met4 at both ends, clear of the plates
-        m3_left = x1 + (spine if own[0] < other[0] else 0.4)
-        m3_right = x2 - (0.4 if own[0] < other[0] else spine)
-        canvas.box("met3", m3_left, yc - bus / 2, m3_right, yc + bus / 2)
-        for end_x in (m3_left + 0.3, m3_right - 0.7):
-            canvas.cuts("via3", end_x, yc - 0.3, end_x + 0.4, yc + 0.3, cut, kit.rule("via3.2"))
+            x1, x2 = other[1] + space, own[1]
+        canvas.box(top_metal, x1, yc - bus / 2, x2, yc + bus / 2)
+
+        # bottom-metal bus under it, joined at both ends, clear of the spines
+        low = x1 + (spine if own[0] < other[0] else inset)
+        high = x2 - (inset if own[0] < other[0] else spine)
+        canvas.box(bottom_metal, low, yc - bus / 2, high, yc + bus / 2)
+        edge = joint.below_end_enclosure
+        window = joint.cut_size + 2 * edge
+        for end_x in (low + edge, high - edge - window):
+            canvas.cuts(joint.cut, end_x, yc - bus / 2 + edge, end_x + window, yc + bus / 2 - edge,
+                        joint.cut_size, joint.cut_space)
     boxes = {}
     for net, (sx1, sx2) in spines.items():
-        boxes[net] = canvas.box("met4", sx1, y0, sx2, y0 + height)
+        boxes[net] = canvas.box(top_metal, sx1, y0, sx2, y0 + height)
     return boxes
-
-
-def tap_stripe(canvas, kind, x1, x2, y):
-    """Tap strip across a ring, joined to it in tap and li; it has no met1, so straps may cross it."""
-    kit = canvas.kit
-    contact = kit.rule("licon.1")
-    width = kit.snap_up(contact + 2 * kit.rule("licon.7"))
-    bottom, top = y - width / 2, y + width / 2
-    canvas.box("tap", x1, bottom, x2, top)
-    canvas.box("li", x1, bottom, x2, top)
-    grow = kit.rule("nsd.5a")
-    canvas.box("nsdm" if kind == "n" else "psdm", x1 - grow, bottom - grow, x2 + grow, top + grow)
-    canvas.cuts("licon", x1 + width, y - contact / 2, x2 - width, y + contact / 2, contact, kit.rule("licon.2"))
-    return (x1, bottom, x2, top)
