@@ -1,4 +1,6 @@
+import json
 import math
+import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,8 +14,12 @@ STEP = 0.025
 VSB = (0.0, 0.2, 0.4)
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "vth", "vdsat")
 KINDS = ("nmos", "pmos")
-FLICKER_FREQUENCY = 1.0
-THERMAL_FREQUENCY = 1e7
+NOISE_VGS_STEP = 0.05
+NOISE_DECADES = (0.01, 1e7)
+# two frequencies deep in the flicker region and two above most flicker corners
+FIT_FREQUENCIES = (1.0, 10.0, 1e5, 1e7)
+EXPONENT_RANGE = (0.2, 2.5)
+FIT_TOLERANCE = 0.02
 
 
 def corners(kit, limits=None):
@@ -34,15 +40,17 @@ def grid(kit):
 
 
 def noise_grid(kit):
+    """VGS, VDS and VSB of the noise tables, each value a node of the swept grid."""
     volts = grid(kit)
-    vgs = volts[(volts >= 0.2) & (np.round(volts / 0.1, 6) % 1 == 0)]
-    vds = np.round(np.array([0.25, 0.5]) * kit.supply / STEP) * STEP
-    return vgs, np.round(vds, 6)
+    on_step = np.abs(volts / NOISE_VGS_STEP - np.round(volts / NOISE_VGS_STEP)) < 1e-6
+    vgs = volts[on_step & (volts > 0)]
+    vds = [0.1, 0.2] + [round(share * kit.supply / STEP) * STEP for share in (0.25, 0.5)] + [volts[-1]]
+    return vgs, np.unique(np.round(vds, 6)), np.array(VSB)
 
 
 def settings(kit):
     table = kit.data.get("characterise", {})
-    for key in ("lengths", "width", "noise", "instance", "probe", "names", "mismatch_areas"):
+    for key in ("lengths", "width", "instance", "probe", "noise_vector", "names", "mismatch_areas"):
         if key not in table:
             raise SimulationError(f"{kit.source}: missing entry 'characterise.{key}'")
     return table
@@ -69,28 +77,32 @@ def _devices(kit, lengths):
             yield kind, index, length, f"x{kind[0]}{index}"
 
 
-def _supplies(kit):
+def supplies(kit):
     # pmos terminals are mirrored through unity-gain sources, so every table holds magnitudes
     return ["vg g 0 dc 0 ac 1", "vd d 0 0", "vb b 0 0",
             "egp gp 0 g 0 -1", "edp dp 0 d 0 -1", "ebp bp 0 b 0 -1"]
 
 
-def save_lines(vectors, per_line=40):
+def _terminals(kind, drain):
+    return (drain, "g", "0", "b") if kind == "nmos" else (drain, "gp", "0", "bp")
+
+
+def save_lines(vectors, per_line=40, prefix="save"):
     # ngspice drops a save line of many thousand characters without a word
-    return ["save " + " ".join(vectors[start:start + per_line]) for start in range(0, len(vectors), per_line)]
+    return [f"{prefix} " + " ".join(vectors[start:start + per_line]) for start in range(0, len(vectors), per_line)]
 
 
-def sweep_deck(kit, corner, lengths, extra=()):
+def sweep_deck(kit, corner, lengths):
     table = settings(kit)
     volts = grid(kit)
     lines = [f"* gm/ID sweep of {kit.name} at {corner['name']}"] + model_lines(kit, corner["process"])
-    lines += [f".temp {corner['temp']}"] + _supplies(kit)
+    lines += [f".temp {corner['temp']}"] + supplies(kit)
     saves = []
     for kind, index, length, name in _devices(kit, lengths):
-        nodes = ("d", "g", "0", "b") if kind == "nmos" else ("dp", "gp", "0", "bp")
-        lines.append(instance(kit, kind, name, nodes, table["width"], length))
+        lines.append(instance(kit, kind, name, _terminals(kind, "d" if kind == "nmos" else "dp"),
+                              table["width"], length))
         probe = probe_path(kit, kind, name)
-        saves += [f"{probe}[{table['names'][quantity]}]" for quantity in QUANTITIES + tuple(extra)]
+        saves += [f"{probe}[{table['names'][quantity]}]" for quantity in QUANTITIES]
     stop = volts[-1]
     lines += [".control", "set filetype=binary", "set appendwrite"] + save_lines(saves)
     for vsb in VSB:
@@ -99,31 +111,44 @@ def sweep_deck(kit, corner, lengths, extra=()):
     return "\n".join(lines) + "\n"
 
 
+def noise_vector(kit, kind, name):
+    return settings(kit)["noise_vector"].format(name=name.lower(), model=kit.devices[kind]["model"])
+
+
 def noise_deck(kit, corner, lengths):
+    """One .noise run per bias of the noise grid for every device at once.
+
+    The drain currents are sensed apart and summed into one output, so that the noise
+    summary gives each device's own drain current density.
+    """
     table = settings(kit)
-    vgs, vds = noise_grid(kit)
+    vgs, vds, vsb = noise_grid(kit)
     lines = [f"* noise densities of {kit.name} at {corner['name']}"] + model_lines(kit, corner["process"])
-    lines += [f".temp {corner['temp']}"] + _supplies(kit)
-    outputs = []
-    for kind, index, length, name in _devices(kit, lengths):
+    lines += [f".temp {corner['temp']}"] + supplies(kit)
+    vectors = []
+    output = "0"
+    for number, (kind, index, length, name) in enumerate(_devices(kit, lengths)):
         drain = f"n{name}"
-        nodes = (drain, "g", "0", "0") if kind == "nmos" else (drain, "gp", "0", "0")
-        lines.append(instance(kit, kind, name, nodes, table["width"], length))
+        lines.append(instance(kit, kind, name, _terminals(kind, drain), table["width"], length))
         lines.append(f"vm{name} {'d' if kind == 'nmos' else 'dp'} {drain} 0")
-        # the drain current as a voltage, so that .noise gives its density
-        lines.append(f"h{name} o{name} 0 vm{name} 1")
-        outputs.append((kind, index, name))
-    frequency_points = int(round(math.log10(THERMAL_FREQUENCY / FLICKER_FREQUENCY)))
-    lines += [".control"]
+        lines.append(f"h{name} s{number} {output} vm{name} 1")
+        output = f"s{number}"
+        vectors.append(noise_vector(kit, kind, name))
+    start, stop = NOISE_DECADES
+    lines += [".control", "set filetype=binary", "set appendwrite"]
+    lines.append("foreach bulk " + " ".join(f"{value:g}" for value in vsb))
+    lines.append("let source = -$bulk")
+    lines.append("alter vb dc=$&source")
     lines.append("foreach gate " + " ".join(f"{value:g}" for value in vgs))
     lines.append("alter vg dc=$gate")
     lines.append("foreach drain " + " ".join(f"{value:g}" for value in vds))
     lines.append("alter vd dc=$drain")
-    for kind, index, name in outputs:
-        lines += [f"noise v(o{name}) vg dec 1 {FLICKER_FREQUENCY:g} {THERMAL_FREQUENCY:g}", "setplot previous",
-                  "let low = onoise_spectrum[0]", f"let high = onoise_spectrum[{frequency_points}]",
-                  f'echo "density {kind} {index} $gate $drain $&low $&high"']
-    lines += ["end", "end", "quit", ".endc", ".end"]
+    # each spectrum carries its bias, so that a skipped analysis cannot shift the rest
+    lines += [f"noise v({output}) vg dec 1 {start:g} {stop:g} 1", "setplot previous",
+              "let at_gate = 0 * frequency + $gate", "let at_drain = 0 * frequency + $drain",
+              "let at_bulk = 0 * frequency + $bulk"]
+    lines += save_lines(vectors + ["at_gate", "at_drain", "at_bulk"], prefix="write noise.raw")
+    lines += ["destroy all", "end", "end", "end", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -166,86 +191,186 @@ def _assemble(kit, plots, lengths):
     return tables
 
 
-def _noise_from_analysis(kit, output, lengths, tables):
-    vgs, vds = noise_grid(kit)
+def fit_noise(frequencies, densities, fit=FIT_FREQUENCIES, tolerance=FIT_TOLERANCE):
+    """Flicker density at 1 Hz F, exponent a and white density W of S = F / f^a + W + K f^2.
+
+    densities holds S along its last axis, one value for each of frequencies. The fit
+    solves the model exactly at the four frequencies of fit, two in the flicker region
+    and two above it, with the exponent found by bisection within EXPONENT_RANGE. The K f^2
+    part is the gate noise that the drain capacitance couples in at high frequency, which
+    hides the white part of a device far below threshold. Where F or W comes out not
+    positive, the exponent leaves its range, or the model misses a frequency that the fit
+    did not use by more than tolerance, F, a and W are NaN. The fourth array is that
+    largest relative miss.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if densities.ndim < 1 or densities.shape[-1] != frequencies.size:
+        raise ValueError(f"densities of shape {densities.shape} for {frequencies.size} frequencies")
+    if len(fit) != 4 or not all(low < high for low, high in zip(fit, fit[1:])):
+        raise ValueError(f"four rising fit frequencies are needed, not {fit}")
+    columns = []
+    for wanted in fit:
+        found = np.flatnonzero(np.isclose(frequencies, wanted, rtol=1e-6))
+        if found.size != 1:
+            raise ValueError(f"no density at {wanted:g} Hz")
+        columns.append(int(found[0]))
+    rest = [index for index in range(frequencies.size) if index not in columns]
+    if not rest:
+        raise ValueError("no frequency is left to check the fit")
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        # scaled to the density at the first frequency, so that the algebra works near one
+        scale = densities[..., columns[0]]
+        first, second, third, fourth = (densities[..., column] / scale for column in columns)
+        f1, f2, f3, f4 = fit
+        shape = first.shape
+
+        def parts(exponent):
+            x1, x3, x4 = f1 ** -exponent, f3 ** -exponent, f4 ** -exponent
+            ratio = (f3 ** 2 - f1 ** 2) / (f4 ** 2 - f3 ** 2)
+            flicker = (first - third + ratio * (fourth - third)) / (x1 - x3 + ratio * (x4 - x3))
+            capacitive = (fourth - third - flicker * (x4 - x3)) / (f4 ** 2 - f3 ** 2)
+            white = third - flicker * x3 - capacitive * f3 ** 2
+            return flicker, white, capacitive
+
+        def residual(exponent):
+            flicker, white, capacitive = parts(exponent)
+            return flicker * f2 ** -exponent + white + capacitive * f2 ** 2 - second
+
+        low = np.full(shape, EXPONENT_RANGE[0])
+        high = np.full(shape, EXPONENT_RANGE[1])
+        usable = (residual(low) > 0) & (residual(high) < 0)
+        for _ in range(60):
+            middle = (low + high) / 2
+            above = residual(middle) > 0
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+        exponent = (low + high) / 2
+        flicker, white, capacitive = parts(exponent)
+        model = (flicker[..., None] * frequencies[rest] ** -exponent[..., None] + white[..., None]
+                 + capacitive[..., None] * frequencies[rest] ** 2)
+        error = np.max(np.abs(model * scale[..., None] / densities[..., rest] - 1), axis=-1)
+        good = (usable & np.isfinite(densities).all(axis=-1) & (scale > 0) & (flicker > 0) & (white > 0)
+                & (error <= tolerance))
+        flicker, white = flicker * scale, white * scale
+    return tuple(np.where(good, value, np.nan) for value in (flicker, exponent, white)) + (error,)
+
+
+def read_noise(kit, raw, lengths):
+    """Drain current densities (A^2/Hz) of every device and noise bias, and their frequencies."""
+    vgs, vds, vsb = noise_grid(kit)
+    devices = list(_devices(kit, lengths))
+    shape = (len(vsb), len(vgs), len(vds))
+    plots = read_raw(raw)
+    if len(plots) != math.prod(shape):
+        raise SimulationError(f"{raw}: {len(plots)} noise spectra, not {math.prod(shape)}")
+    frequencies = plots[0].get("frequency")
+    if frequencies is None:
+        raise SimulationError(f"{raw}: the noise spectra have no frequency")
+    densities = np.full((len(devices),) + shape + (frequencies.size,), np.nan)
+    filled = np.zeros(shape, dtype=bool)
+    for plot in plots:
+        try:
+            tags = [plot[f"at_{name}"][0] for name in ("bulk", "gate", "drain")]
+        except (KeyError, IndexError):
+            raise SimulationError(f"{raw}: a noise spectrum without its bias") from None
+        if plot["frequency"].size != frequencies.size or not np.allclose(plot["frequency"], frequencies):
+            raise SimulationError(f"{raw}: noise spectra of different frequencies")
+        where = []
+        for axis, value in zip((vsb, vgs, vds), tags):
+            found = np.flatnonzero(np.isclose(axis, value, atol=1e-6))
+            if found.size != 1:
+                raise SimulationError(f"{raw}: a noise spectrum at {value:g} V, which is off the noise grid")
+            where.append(int(found[0]))
+        where = tuple(where)
+        if filled[where]:
+            raise SimulationError(f"{raw}: a repeated noise spectrum at VSB {tags[0]:g} V, VGS {tags[1]:g} V, "
+                                  f"VDS {tags[2]:g} V")
+        filled[where] = True
+        for number, (kind, _, _, name) in enumerate(devices):
+            vector = noise_vector(kit, kind, name)
+            if vector not in plot or plot[vector].size != frequencies.size:
+                raise SimulationError(f"{raw}: no noise of {vector}")
+            # ngspice gives the spectrum in V/rtHz
+            densities[(number,) + where] = plot[vector] ** 2
+    return frequencies, densities
+
+
+def noise_tables(kit, frequencies, densities, lengths, tables):
+    """Thermal density over gm, gate flicker density times W L at 1 Hz, and the flicker exponent."""
+    vgs, vds, _ = noise_grid(kit)
     volts = grid(kit)
     width = settings(kit)["width"]
-    found = {}
-    for line in output.splitlines():
-        words = line.split()
-        if words[:1] == ["density"]:
-            if len(words) != 7:
-                raise SimulationError(f"unparsed noise line: {line!r}")
-            kind, index = words[1], int(words[2])
-            gate, drain, low, high = (float(word) for word in words[3:])
-            found[(kind, index, round(gate, 6), round(drain, 6))] = (low * low, high * high)
-    result = {}
-    for kind in KINDS:
-        thermal = np.full((len(lengths), len(vgs), len(vds)), np.nan)
-        flicker = np.full_like(thermal, np.nan)
-        for index, length in enumerate(lengths):
-            for i, gate in enumerate(vgs):
-                for j, drain in enumerate(vds):
-                    key = (kind, index, round(gate, 6), round(drain, 6))
-                    if key not in found:
-                        raise SimulationError(f"no noise density for {key}")
-                    low, high = found[key]
-                    # two points of S = F/f + W, at 1 Hz and far above every flicker corner
-                    flicker_part = (low - high) / (1 - FLICKER_FREQUENCY / THERMAL_FREQUENCY)
-                    white = high - flicker_part * FLICKER_FREQUENCY / THERMAL_FREQUENCY
-                    gm = tables[f"{kind}_gm"][index, 0, np.searchsorted(volts, gate), np.searchsorted(volts, drain)]
-                    thermal[index, i, j] = white / gm if gm > 0 else np.nan
-                    flicker[index, i, j] = flicker_part * FLICKER_FREQUENCY / gm ** 2 * width * length if gm > 0 else np.nan
-        result[f"{kind}_sth_gm"] = thermal
-        result[f"{kind}_svg_fl_wl"] = flicker
-    return result
+    rows, columns = np.searchsorted(volts, vgs), np.searchsorted(volts, vds)
+    flicker, exponent, white, error = fit_noise(frequencies, densities)
+    result, errors = {}, {}
+    for number, (kind, index, length, _) in enumerate(_devices(kit, lengths)):
+        gm = tables[f"{kind}_gm"][index][:, rows][:, :, columns]
+        gm = np.where(gm > 0, gm, np.nan)
+        for name, values in (("sth_gm", white[number] / gm),
+                             ("svg_fl_wl", flicker[number] / gm ** 2 * width * length),
+                             ("fl_exponent", exponent[number])):
+            result.setdefault(f"{kind}_{name}", np.full((len(lengths),) + gm.shape, np.nan))[index] = values
+        errors.setdefault(kind, []).append(error[number])
+    return result, {kind: np.array(values) for kind, values in errors.items()}
 
 
-def characterise_corner(kit, corner, out, lengths=None):
+def _save(target, **arrays):
+    # another process may read the table at any time, so it appears complete or not at all
+    partial = target.with_name(f".{target.name}.partial")
+    with open(partial, "wb") as handle:
+        np.savez_compressed(handle, **arrays)
+    os.replace(partial, target)
+
+
+def characterise_corner(kit, corner, out, lengths=None, also=()):
+    """Tables of one corner, written once for it and once for each corner of also.
+
+    Every corner of also must share the process and temperature. Its devices are then the
+    same simulation, because the supply of a corner only names its table.
+    """
     table = settings(kit)
     lengths = list(lengths or table["lengths"])
+    for other in also:
+        if (other["process"], float(other["temp"])) != (corner["process"], float(corner["temp"])):
+            raise SimulationError(f"corner {other['name']} is not the simulation of {corner['name']}")
     folder = Path(out) / kit.name / "lut" / "runs" / corner["name"]
     times = {}
-    names = table["names"]
-    extra = ["sid", "sfl"] if table["noise"] == "operating_point" else []
-    deck = sweep_deck(kit, corner, lengths, extra)
     raw = folder / "sweep.raw"
     if raw.exists():
         raw.unlink()
-    _, times["sweep"] = run(kit, folder, deck, name="sweep")
+    _, times["sweep"] = run(kit, folder, sweep_deck(kit, corner, lengths), name="sweep")
     if not raw.is_file():
         raise SimulationError(f"{folder}: the sweep wrote no sweep.raw")
-    plots = read_raw(raw)
-    tables = _assemble(kit, plots, lengths)
-    vgs, vds = noise_grid(kit)
-    if table["noise"] == "analysis":
-        output, times["noise"] = run(kit, folder, noise_deck(kit, corner, lengths), name="noise")
-        tables.update(_noise_from_analysis(kit, output, lengths, tables))
-    else:
-        volts = grid(kit)
-        rows, columns = np.searchsorted(volts, vgs), np.searchsorted(volts, vds)
-        count = len(volts)
-        width = table["width"]
-        for kind in KINDS:
-            thermal = np.full((len(lengths), len(vgs), len(vds)), np.nan)
-            flicker = np.full_like(thermal, np.nan)
-            for _, index, length, name in (item for item in _devices(kit, lengths) if item[0] == kind):
-                probe = probe_path(kit, kind, name)
-                sid = plots[0][f"{probe}[{names['sid']}]"].reshape(count, count).T
-                sfl = plots[0][f"{probe}[{names['sfl']}]"].reshape(count, count).T
-                gm = tables[f"{kind}_gm"][index, 0]
-                with np.errstate(divide="ignore", invalid="ignore"):
-                    thermal[index] = (sid / gm)[np.ix_(rows, columns)]
-                    flicker[index] = (sfl / gm ** 2)[np.ix_(rows, columns)] * width * length
-            tables[f"{kind}_sth_gm"] = thermal
-            tables[f"{kind}_svg_fl_wl"] = flicker
-    meta = dict(kit=kit.name, corner=corner["name"], process=corner["process"], temp=float(corner["temp"]),
-                vdd=float(corner["vdd"]))
-    target = Path(out) / kit.name / "lut" / f"{corner['name']}.npz"
-    np.savez_compressed(target, l=np.array(lengths), vgs=grid(kit), vds=grid(kit), vsb=np.array(VSB),
-                        noise_vgs=vgs, noise_vds=vds, width=np.array(table["width"]),
-                        meta=np.array(repr(sorted(meta.items()))), **tables)
-    return target, times
+    tables = _assemble(kit, read_raw(raw), lengths)
+    raw = folder / "noise.raw"
+    if raw.exists():
+        raw.unlink()
+    _, times["noise"] = run(kit, folder, noise_deck(kit, corner, lengths), name="noise")
+    if not raw.is_file():
+        raise SimulationError(f"{folder}: the noise run wrote no noise.raw")
+    frequencies, densities = read_noise(kit, raw, lengths)
+    noise, errors = noise_tables(kit, frequencies, densities, lengths, tables)
+    tables.update(noise)
+    vgs, vds, vsb = noise_grid(kit)
+    targets = []
+    for each in (corner, *also):
+        meta = dict(kit=kit.name, corner=each["name"], process=each["process"], temp=float(each["temp"]),
+                    vdd=float(each["vdd"]), simulated=corner["name"])
+        target = Path(out) / kit.name / "lut" / f"{each['name']}.npz"
+        _save(target, l=np.array(lengths), vgs=grid(kit), vds=grid(kit), vsb=np.array(VSB),
+              noise_vgs=vgs, noise_vds=vds, noise_vsb=vsb, width=np.array(table["width"]),
+              meta=np.array(repr(sorted(meta.items()))), **tables)
+        targets.append(target)
+    return targets, times, errors
+
+
+def simulations(selected):
+    """Corners grouped by process and temperature, each group one simulation."""
+    groups = {}
+    for corner in selected:
+        groups.setdefault((corner["process"], float(corner["temp"])), []).append(corner)
+    return list(groups.values())
 
 
 def mismatch_deck(kit, pairs):
@@ -313,17 +438,19 @@ def mismatch_coefficients(kit, out, pairs=100, seed=1):
 
 
 def characterise(kit, out="build", jobs=2, pairs=100):
-    import json
-
-    selected = corners(kit)
+    groups = simulations(corners(kit))
     (Path(out) / kit.name / "lut").mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner["name"]: pool.submit(characterise_corner, kit, corner, out) for corner in selected}
+        # the mismatch run is the longest on SKY130, so it starts first
         mismatch = pool.submit(mismatch_coefficients, kit, out, pairs)
-        results = {name: future.result() for name, future in futures.items()}
+        futures = [(group, pool.submit(characterise_corner, kit, group[0], out, None, group[1:]))
+                   for group in groups]
+        results = {group[0]["name"]: (group, *future.result()) for group, future in futures}
         coefficients = mismatch.result()
     target = Path(out) / kit.name / "lut" / "mismatch.json"
-    target.write_text(json.dumps(coefficients, indent=1) + "\n")
+    partial = target.with_name(f".{target.name}.partial")
+    partial.write_text(json.dumps(coefficients, indent=1) + "\n")
+    os.replace(partial, target)
     return results, coefficients
 
 
@@ -334,7 +461,6 @@ def per_length_seconds(kit, corner, out):
         folder = Path(out) / kit.name / "lut" / "runs" / f"benchmark_{length:g}"
         _, seconds = run(kit, folder, sweep_deck(kit, corner, [length]), name="sweep")
         total += seconds
-        if settings(kit)["noise"] == "analysis":
-            _, seconds = run(kit, folder, noise_deck(kit, corner, [length]), name="noise")
-            total += seconds
+        _, seconds = run(kit, folder, noise_deck(kit, corner, [length]), name="noise")
+        total += seconds
     return total

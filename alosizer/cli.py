@@ -33,6 +33,8 @@ def build(arguments):
 
 
 def characterise_command(arguments):
+    import numpy as np
+
     from . import characterise
     from .plots import gmid_plots
     from .spice import SimulationError
@@ -42,22 +44,29 @@ def characterise_command(arguments):
         results, coefficients = characterise.characterise(kit, arguments.out, jobs=arguments.jobs)
     except SimulationError as error:
         raise ValueError(str(error)) from None
-    total = 0.0
-    for name, (path, times) in results.items():
-        spent = sum(times.values())
-        total += spent
+    for name, (group, paths, times, _) in results.items():
         runs = ", ".join(f"{run} {seconds:.1f} s" for run, seconds in times.items())
-        print(f"{name}: {runs} -> {path}")
+        written = ", ".join(str(path) for path in paths)
+        shared = f" (one simulation for {', '.join(each['name'] for each in group)})" if len(group) > 1 else ""
+        print(f"{name}: {runs} -> {written}{shared}")
     for kind in characterise.KINDS:
         values = coefficients[kind]
         print(f"{kind}: A_VT {values['avt_mv_um']:.2f} mV um, A_beta {values['abeta_pct_um']:.2f} % um "
               f"({coefficients['pairs']} pairs per area, seed {coefficients['seed']}, {coefficients['seconds']:.1f} s)")
-    typical = next(iter(results.values()))[0]
-    for path in gmid_plots(typical, typical.parent / "plots"):
+    typical = next(iter(results.values()))
+    table = np.load(typical[1][0])
+    for kind in characterise.KINDS:
+        exponent = table[f"{kind}_fl_exponent"]
+        misses = typical[3][kind]
+        fitted = np.isfinite(exponent)
+        print(f"{kind} noise at {typical[0][0]['name']}: flicker exponent {np.nanmin(exponent):.3f} to "
+              f"{np.nanmax(exponent):.3f}, largest miss of the fit {np.nanmax(misses[fitted]):.2%}, "
+              f"{(~fitted).sum()} of {fitted.size} points without a fit")
+    for path in gmid_plots(typical[1][0], typical[1][0].parent / "plots"):
         print(f"plot {path}")
     if arguments.benchmark:
         corner = characterise.corners(kit)[0]
-        one = sum(results[corner["name"]][1].values())
+        one = sum(results[corner["name"]][2].values())
         each = characterise.per_length_seconds(kit, corner, arguments.out)
         print(f"benchmark at {corner['name']}: one run {one:.1f} s, one run per length {each:.1f} s, "
               f"ratio {each / one:.2f}")
@@ -68,7 +77,7 @@ def predict_command(arguments):
     import tempfile
 
     from . import predictions
-    from .characterise import corners
+    from .characterise import KINDS, corners, settings
     from .gmid import Table
 
     kit = load_kit(arguments.kit)
@@ -76,25 +85,52 @@ def predict_command(arguments):
     folder = Path(arguments.out) / kit.name / "lut"
     table = Table(folder / f"{corner['name']}.npz", kit)
     coefficients = json.loads((folder / "mismatch.json").read_text())
-    gm_in, gm_id_in, length = {"sky130": (50e-6, 15.0, 4.0)}.get(kit.name, (80e-6, 18.0, 2.0))
+    gm_in, gm_id_in, length = predictions.PAIRS[kit.name]
+    lengths = sorted({float(settings(kit)["lengths"][0]), 0.5, 1.0, 2.0, 4.0, 8.0})
+    rows, fingers = [], []
     with tempfile.TemporaryDirectory() as scratch:
-        rows = []
-        for kind in ("nmos", "pmos"):
-            result = predictions.device_gm(kit, table, corner, kind, 50e-6, 15.0, 1.0, f"{scratch}/gm_{kind}")
-            rows.append((f"gm of one {kind}, gm/ID 15, L 1 um (uS)", result["predicted"] * 1e6,
-                         result["simulated"] * 1e6))
-        result = predictions.pair_noise(kit, table, corner, gm_in, gm_id_in, length, 10.0, length, f"{scratch}/noise")
-        rows.append((f"white noise of a pmos pair, gm {gm_in * 1e6:g} uS (nV/rtHz)", result["predicted"],
-                     result["simulated"]))
-        for kind in ("nmos", "pmos"):
+        for kind in KINDS:
+            for finger in (None, 2.0, 16.0):
+                result = predictions.device_gm(kit, table, corner, kind, 50e-6, 15.0, 1.0,
+                                               f"{scratch}/gm_{kind}_{finger}", finger)
+                drawn = f" in fingers of {finger:g} um" if finger else ""
+                rows.append((f"gm of one {kind}{drawn}, gm/ID 15, L 1 um (uS)", result["predicted"] * 1e6,
+                             result["simulated"] * 1e6))
+        for kind in KINDS:
+            gm_id, l, vds, vsb = predictions.NOISE_POINTS[kit.name][kind]
+            result = predictions.device_noise(kit, table, corner, kind, gm_id, l, vds, vsb, f"{scratch}/noise_{kind}")
+            bias = f"gm/ID {gm_id:g}, L {l:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+            for key, label in (("white", "white"), ("flicker_1hz", "flicker at 1 Hz"),
+                               ("flicker_chopper", "flicker at 4096 Hz")):
+                rows.append((f"{kind} {label}, {bias} (A^2/Hz)", result["predicted"][key], result["simulated"][key]))
+        result = predictions.pair_noise(kit, table, corner, gm_in, gm_id_in, length, 10.0, length, f"{scratch}/pair")
+        rows.append((f"white noise of a pmos pair, gm {gm_in * 1e6:g} uS, L {length:g} um (nV/rtHz)",
+                     result["predicted"], result["simulated"]))
+        for kind in KINDS:
             values = coefficients[kind]
             result = predictions.pair_offset(kit, values["avt_mv_um"], kind, 8.0, 1.0, 2e-6,
                                              200, 2, f"{scratch}/offset_{kind}")
             rows.append((f"offset sigma of an 8 um by 1 um {kind} pair, 200 samples (mV)", result["predicted"],
                          result["simulated"]))
+        for kind in KINDS:
+            for finger in predictions.FINGERS:
+                points, switch = predictions.finger_error(kit, corner, kind, finger, lengths,
+                                                          predictions.FINGER_TARGETS, f"{scratch}/finger_{kind}")
+                gm_id = [value[0] for value in points.values()]
+                density = [value[1] for value in points.values()]
+                fingers.append((kind, finger, min(gm_id), max(gm_id), min(density), max(density),
+                                min(switch.values()), max(switch.values())))
     print(f"{kit.name} at {corner['name']}")
     for name, predicted, simulated in rows:
-        print(f"{name:68s} predicted {predicted:8.3f} simulated {simulated:8.3f} error {simulated / predicted - 1:+.1%}")
+        print(f"{name:78s} predicted {predicted:10.4g} simulated {simulated:10.4g} "
+              f"error {simulated / predicted - 1:+.1%}")
+    print(f"fingers against {settings(kit)['width']:g} um, L {lengths[0]:g} to {lengths[-1]:g} um, gm/ID "
+          f"{predictions.FINGER_TARGETS[0]:g} to {predictions.FINGER_TARGETS[-1]:g}, VDS {kit.supply / 2:g} V")
+    for kind, finger, *spans in fingers:
+        low_gm_id, high_gm_id, low_density, high_density, low_switch, high_switch = spans
+        print(f"{kind} finger of {finger:4g} um: gm/ID at equal ID/W {low_gm_id:+.1%} to {high_gm_id:+.1%}, "
+              f"ID/W at equal VGS {low_density:+.1%} to {high_density:+.1%}, "
+              f"on-resistance {low_switch:+.1%} to {high_switch:+.1%}")
 
 
 def loop_command(arguments):

@@ -48,16 +48,18 @@ def nv_per_root_hz(density_v2_hz):
     return math.sqrt(_not_negative("density_v2_hz", density_v2_hz)) * 1e9
 
 
-def flicker_input_density(svg_fl_wl, w_um, l_um, f):
+def flicker_input_density(svg_fl_wl, w_um, l_um, f, exponent):
     """Gate-referred flicker density of one device in V^2/Hz at frequency f (Hz).
 
-    svg_fl_wl is the gate density at 1 Hz times W L, in V^2 um^2/Hz.
+    svg_fl_wl is the gate density at 1 Hz times W L, in V^2 um^2/Hz, and exponent the a of
+    its 1/f^a, both as the gm/ID table holds them at the device's bias.
     """
     _not_negative("svg_fl_wl", svg_fl_wl)
     _positive("w_um", w_um)
     _positive("l_um", l_um)
     _positive("f", f)
-    return svg_fl_wl / (w_um * l_um * f)
+    _positive("exponent", exponent)
+    return svg_fl_wl / (w_um * l_um * f ** exponent)
 
 
 # mismatch

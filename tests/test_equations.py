@@ -31,7 +31,16 @@ def test_input_white_noise_counts_both_halves():
 
 def test_flicker_density():
     # 1e-10 V^2 um^2/Hz over 100 um x 4 um at 10 Hz: 1e-10 / 4000 = 2.5e-14 V^2/Hz
-    assert eq.flicker_input_density(1e-10, 100.0, 4.0, 10.0) == close(2.5e-14)
+    assert eq.flicker_input_density(1e-10, 100.0, 4.0, 10.0, 1.0) == close(2.5e-14)
+
+
+def test_flicker_density_falls_with_its_own_exponent():
+    # the same device with a = 0.84 at 4096 Hz: 4096^0.84 = 1082.39, 1e-10 / (400 * 1082.39) = 2.3097e-16 V^2/Hz,
+    # where a = 1 would give 6.1035e-17, 3.78 times less
+    assert eq.flicker_input_density(1e-10, 100.0, 4.0, 4096.0, 0.84) == close(2.3097e-16)
+    assert eq.flicker_input_density(1e-10, 100.0, 4.0, 4096.0, 1.0) == close(6.1035e-17)
+    # at 1 Hz the exponent does not matter
+    assert eq.flicker_input_density(1e-10, 100.0, 4.0, 1.0, 0.84) == close(2.5e-13)
 
 
 # mismatch
@@ -134,7 +143,10 @@ def test_thesis_pole_is_under_one_hertz():
     lambda: eq.unity_gain_frequency(math.nan, 70e-12),
     lambda: eq.unity_gain_frequency(50e-6, 0.0),
     lambda: eq.pelgrom_sigma(5.0, 10.0, 0.0),
-    lambda: eq.flicker_input_density(1e-10, 100.0, 4.0, math.inf),
+    lambda: eq.flicker_input_density(1e-10, 100.0, 4.0, math.inf, 1.0),
+    lambda: eq.flicker_input_density(1e-10, 100.0, 4.0, 10.0, 0.0),
+    lambda: eq.flicker_input_density(1e-10, 100.0, 4.0, 10.0, math.nan),
+    lambda: eq.flicker_input_density(-1e-10, 100.0, 4.0, 10.0, 1.0),
 ])
 def test_non_physical_values_are_refused(call):
     with pytest.raises(ValueError):

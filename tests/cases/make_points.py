@@ -12,13 +12,13 @@ from alosizer.kit import load_kit  # noqa: E402
 
 LENGTH = 1.0
 BIASES = {"sky130": [(0.5, 0.9), (0.9, 0.9), (1.2, 0.3)], "sg13g2": [(0.4, 0.6), (0.6, 0.6), (0.9, 0.3)]}
-QUANTITIES = ("id_w", "gm_id", "gds_id", "vth")
+QUANTITIES = ("id_w", "gm_id", "gds_id", "vth", "sth_gm", "svg_fl_wl", "fl_exponent")
 
 
 def points(kit, folder):
     corner = corners(kit)[0]
-    path, _ = characterise_corner(kit, corner, folder, lengths=[LENGTH])
-    table = Table(path)
+    paths, _, _ = characterise_corner(kit, corner, folder, lengths=[LENGTH])
+    table = Table(paths[0])
     found = []
     for kind in ("nmos", "pmos"):
         for vgs, vds in BIASES[kit.name]:
