@@ -5,12 +5,14 @@ KIT ?= sky130
 KITS := sky130 sg13g2
 JOBS ?= 2
 CELLS := input_pair chopper mim_cint
+BLOCK := chopper_integrator
+DESIGNS := $(wildcard designs/*.toml) $(wildcard views/$(KIT)/*.measured.toml)
 SOURCES := $(shell find alosizer -name '*.py' -o -name '*.toml')
 CONFIGS := signoff/integrator_sky130.toml
 
-.PHONY: all views characterise test pytest signoff pending clean
+.PHONY: all views characterise measured test pytest signoff pending clean
 
-all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice)
+all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice) build/$(KIT)/$(BLOCK)/$(BLOCK).spice
 
 # a fresh machine's python3 may be externally managed, so the project installs into its own environment
 $(READY): pyproject.toml
@@ -24,14 +26,26 @@ build/$(KIT)/$(1)/$(1).spice: $(SOURCES) $(READY)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-characterise: $(foreach kit,$(KITS),build/$(kit)/lut/mismatch.json)
+characterise: $(foreach kit,$(KITS),build/$(kit)/lut/mismatch.json build/narrow/$(kit)/lut/mismatch.json)
+
+# the sizing report also predicts the other kit's budget, so the block needs both kits' tables
+build/$(KIT)/$(BLOCK)/$(BLOCK).spice: $(SOURCES) $(DESIGNS) $(wildcard alosizer/templates/benches/*) $(READY) $(foreach kit,$(KITS),build/$(kit)/lut/mismatch.json build/narrow/$(kit)/lut/mismatch.json)
+	$(PYTHON) -m alosizer build --kit $(KIT) --cell $(BLOCK) --out build
 
 build/%/lut/mismatch.json: $(READY) alosizer/characterise.py alosizer/spice.py alosizer/kit.py alosizer/kits/%.toml signoff/integrator_%.limits.toml
 	$(PYTHON) -m alosizer characterise --kit $* --out build --jobs $(JOBS)
 
+build/narrow/%/lut/mismatch.json: $(READY) alosizer/characterise.py alosizer/spice.py alosizer/kit.py alosizer/kits/%.toml signoff/integrator_%.limits.toml
+	$(PYTHON) -m alosizer characterise --kit $* --out build --narrow --jobs $(JOBS)
+
 views: all
 	mkdir -p views/$(KIT)
-	for cell in $(CELLS); do cp build/$(KIT)/$$cell/$$cell.sch views/$(KIT)/$$cell.sch; done
+	for cell in $(CELLS) $(BLOCK); do cp build/$(KIT)/$$cell/$$cell.sch views/$(KIT)/$$cell.sch; done
+	cp build/$(KIT)/$(BLOCK)/$(BLOCK).md views/$(KIT)/$(BLOCK).md
+
+# the block's rows on its schematic at every corner, for the sizing report; rebuild and refresh views after it
+measured: all
+	$(PYTHON) -m alosizer measured --kit $(KIT)
 
 pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
@@ -47,8 +61,8 @@ pending:
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 test:
-	@$(call stage,build,$(MAKE) --no-print-directory all)
 	@$(call stage,characterise,$(MAKE) --no-print-directory characterise)
+	@$(call stage,build,$(MAKE) --no-print-directory all)
 	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending

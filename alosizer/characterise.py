@@ -48,9 +48,20 @@ def noise_grid(kit):
     return vgs, np.unique(np.round(vds, 6)), np.array(VSB)
 
 
+def narrow(kit):
+    """The kit with the sweeps at its narrow finger width, for devices drawn narrower than the wide finger."""
+    import dataclasses
+
+    data = dict(kit.data)
+    table = dict(settings(kit))
+    table["width"] = table["narrow_width"]
+    data["characterise"] = table
+    return dataclasses.replace(kit, data=data)
+
+
 def settings(kit):
     table = kit.data.get("characterise", {})
-    for key in ("lengths", "width", "instance", "probe", "noise_vector", "names", "mismatch_areas"):
+    for key in ("lengths", "width", "narrow_width", "instance", "probe", "noise_vector", "names", "mismatch_areas"):
         if key not in table:
             raise SimulationError(f"{kit.source}: missing entry 'characterise.{key}'")
     return table

@@ -21,14 +21,19 @@ def build_cell(kit, name, out):
 
 
 def build(arguments):
+    from . import flow
+
     kit = load_kit(arguments.kit)
-    known = list(integrator.cells(kit))
+    known = list(integrator.cells(kit)) + [flow.CELL]
     names = arguments.cell or known
     unknown = [name for name in names if name not in known]
     if unknown:
         raise KitError(f"unknown cell {', '.join(unknown)}; the cells are: {', '.join(known)}")
     for name in names:
-        folder = build_cell(kit, name, arguments.out)
+        if name == flow.CELL:
+            folder = flow.build_integrator(kit, arguments.out)
+        else:
+            folder = build_cell(kit, name, arguments.out)
         print(f"built {folder}")
 
 
@@ -40,8 +45,11 @@ def characterise_command(arguments):
     from .spice import SimulationError
 
     kit = load_kit(arguments.kit)
+    out = arguments.out
+    if arguments.narrow:
+        kit, out = characterise.narrow(kit), str(Path(arguments.out) / "narrow")
     try:
-        results, coefficients = characterise.characterise(kit, arguments.out, jobs=arguments.jobs)
+        results, coefficients = characterise.characterise(kit, out, jobs=arguments.jobs)
     except SimulationError as error:
         raise ValueError(str(error)) from None
     for name, (group, paths, times, _) in results.items():
@@ -67,7 +75,7 @@ def characterise_command(arguments):
     if arguments.benchmark:
         corner = characterise.corners(kit)[0]
         one = sum(results[corner["name"]][2].values())
-        each = characterise.per_length_seconds(kit, corner, arguments.out)
+        each = characterise.per_length_seconds(kit, corner, out)
         print(f"benchmark at {corner['name']}: one run {one:.1f} s, one run per length {each:.1f} s, "
               f"ratio {each / one:.2f}")
 
@@ -146,6 +154,17 @@ def loop_command(arguments):
         print(line)
 
 
+def measured_command(arguments):
+    from . import measured
+    from .characterise import corners
+
+    kit = load_kit(arguments.kit)
+    target, values = measured.measure(kit.name, [corner["name"] for corner in corners(kit)])
+    for row, by_corner in values.items():
+        print(f"{row}: " + ", ".join(f"{corner} {value:.4g}" for corner, value in by_corner.items()))
+    print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alosizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -158,6 +177,8 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.add_argument("--out", default="build")
     command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    command.add_argument("--narrow", action="store_true",
+                         help="sweep at the kit's narrow finger width, into OUT/narrow")
     command.add_argument("--benchmark", action="store_true",
                          help="also time the typical corner with one ngspice run per length")
     command.set_defaults(run=characterise_command)
@@ -170,6 +191,9 @@ def main(argv=None):
     command.add_argument("--out", default="build")
     command.add_argument("--study", action="store_true", help="sweep C_int and the DC gain with the integrator clamped")
     command.set_defaults(run=loop_command)
+    command = commands.add_parser("measured", help="the integrator's rows on its schematic at every corner, by signoff sim")
+    command.add_argument("--kit", required=True)
+    command.set_defaults(run=measured_command)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -1,0 +1,180 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+WINDOW_HZ = (10e3, 100e3)
+WINDOW_SLACK = 1e-3
+MIN_WINDOW_POINTS = 5
+MIN_WHITE_SHARE = 0.10
+MAX_FIT_DEVIATION = 0.10
+
+GAIN_DROP = 10 ** (-6 / 20)
+MIN_SWING_POINTS = 5
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Named columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in the header {lines[0].strip()!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            row = None
+        if row is None or len(row) != len(header) or not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: not a row of {len(header)} numbers: {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no points")
+    table = np.array(rows)
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def noise_fit(frequency, density):
+    """Fit S = W + F/f to the power density between 10 and 100 kHz; return (W, F, worst relative deviation)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise MeasureError("frequency and density must be two vectors of one length")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)):
+        raise MeasureError("the density holds a value that is not a number")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if np.any(density <= 0):
+        raise MeasureError("the density must be positive")
+
+    low, high = WINDOW_HZ
+    inside = (frequency >= low * (1 - WINDOW_SLACK)) & (frequency <= high * (1 + WINDOW_SLACK))
+    if not np.any(inside):
+        raise MeasureError(f"no point between {low:g} and {high:g} Hz")
+    frequency = frequency[inside]
+    power = density[inside] ** 2
+    if frequency[0] > low * (1 + WINDOW_SLACK) or frequency[-1] < high * (1 - WINDOW_SLACK):
+        raise MeasureError(f"the points span {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not the window of {low:g} to {high:g} Hz")
+    if len(frequency) < MIN_WINDOW_POINTS:
+        raise MeasureError(f"{len(frequency)} points in the window, fewer than {MIN_WINDOW_POINTS}")
+
+    # relative weights, so that the top of the window counts as much as the bottom
+    matrix = np.column_stack([1 / power, 1 / (frequency * power)])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(power), rcond=None)
+    fitted = white + flicker / frequency
+    deviations = np.abs(fitted - power) / power
+    worst = int(np.argmax(deviations))
+    if deviations[worst] > MAX_FIT_DEVIATION:
+        raise MeasureError(f"the density departs from W + F/f by {100 * deviations[worst]:.1f} % "
+                           f"at {frequency[worst]:g} Hz, more than {100 * MAX_FIT_DEVIATION:g} %")
+    share = white / power[-1]
+    if share < MIN_WHITE_SHARE:
+        raise MeasureError(f"no white part: W is {100 * share:.1f} % of the density at {frequency[-1]:g} Hz, "
+                           f"less than {100 * MIN_WHITE_SHARE:g} %")
+    return white, flicker, deviations[worst]
+
+
+def white_noise_nv(folder):
+    columns = read_columns(Path(folder) / "noise.dat", ["frequency", "inoise_spectrum"])
+    white, _, _ = noise_fit(columns["frequency"], columns["inoise_spectrum"])
+    return math.sqrt(white) * 1e9
+
+
+def _crossing(gain, level, outputs, start, step):
+    """Output where the gain first falls to level, walking from index start by step."""
+    index = start
+    while 0 <= index + step < len(gain):
+        following = index + step
+        if gain[following] <= level:
+            fraction = (gain[index] - level) / (gain[index] - gain[following])
+            return outputs[index] + fraction * (outputs[following] - outputs[index])
+        index = following
+    return None
+
+
+def swing_span(vin, vout):
+    """Twice the smaller side, from zero differential output, of the span inside the -6 dB points of the gain."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or vin.ndim != 1:
+        raise MeasureError("input and output must be two vectors of one length")
+    if len(vin) < MIN_SWING_POINTS:
+        raise MeasureError(f"{len(vin)} points, fewer than {MIN_SWING_POINTS}")
+    if not np.all(np.isfinite(vin)) or not np.all(np.isfinite(vout)):
+        raise MeasureError("the sweep holds a value that is not a number")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the input must rise from point to point")
+
+    gain = np.diff(vout) / np.diff(vin)
+    outputs = (vout[1:] + vout[:-1]) / 2
+    peak = int(np.argmax(gain))
+    if gain[peak] <= 0:
+        raise MeasureError("the output never rises with the input")
+    level = gain[peak] * GAIN_DROP
+    high = _crossing(gain, level, outputs, peak, 1)
+    low = _crossing(gain, level, outputs, peak, -1)
+    if high is None:
+        raise MeasureError("the sweep ends before the gain falls 6 dB on the high side")
+    if low is None:
+        raise MeasureError("the sweep ends before the gain falls 6 dB on the low side")
+    if not low < 0 < high:
+        raise MeasureError(f"zero differential output lies outside the span of {low:.4g} to {high:.4g} V")
+    return 2 * min(high, -low)
+
+
+def swing_vpp(folder):
+    folder = Path(folder)
+    down = read_columns(folder / "swing_down.dat", ["vin", "vout"])
+    up = read_columns(folder / "swing_up.dat", ["vin", "vout"])
+    if len(down["vin"]) < 2 or len(up["vin"]) < 2:
+        raise MeasureError(f"{folder}: a sweep holds fewer than 2 points")
+    # both halves start from the balance point; agreement within a tenth of the first step is asked
+    input_step = abs(up["vin"][1] - up["vin"][0])
+    output_step = abs(up["vout"][1] - up["vout"][0])
+    if (abs(down["vin"][0] - up["vin"][0]) > input_step / 10
+            or abs(down["vout"][0] - up["vout"][0]) > output_step / 10 + 1e-9):
+        raise MeasureError(f"{folder}: the two sweeps do not start at one balance point")
+    vin = np.concatenate([down["vin"][::-1], up["vin"][1:]])
+    vout = np.concatenate([down["vout"][::-1], up["vout"][1:]])
+    return swing_span(vin, vout)
+
+
+MEASURES = {"noise": ("white_nv", white_noise_nv), "swing": ("vpp", swing_vpp)}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m alosizer.measure",
+                                     description="figures from the data that a bench wrote in $SIGNOFF_DIR")
+    parser.add_argument("measure", choices=sorted(MEASURES))
+    options = parser.parse_args(arguments)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    name, function = MEASURES[options.measure]
+    try:
+        value = function(folder)
+    except MeasureError as error:
+        print(f"error: {options.measure}: {error}", file=sys.stderr)
+        return 1
+    print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

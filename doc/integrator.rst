@@ -1,0 +1,116 @@
+Chopped integrator
+==================
+
+The integrator is a folded cascode with a PMOS input pair, built by ``alosizer/blocks/chopper_integrator.py``
+and sized by ``alosizer/sizer.py`` from the gm/ID tables. The input chopper (NMOS switches) sits before the
+pair, the NMOS output chopper between the cascoded sinks and the NMOS cascodes, and the PMOS output chopper
+between the cascoded loads and the PMOS cascodes, so the pair, the sinks and the loads are all inside the
+chopped path. C_int is split into two antiparallel MIM halves between the outputs, and a grounded MIM on
+each output gives the common-mode loop its dominant pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+   * - ``inp``, ``inn``
+     - thermopile input, common mode ``vicm`` of the kit file
+   * - ``outp``, ``outn``
+     - integrator output, common mode held at ``vcm``
+   * - ``clk``
+     - 8192 Hz modulator clock; a divide-by-two toggles the choppers on its rising edge
+   * - ``ibias``
+     - reference current, sunk by an NMOS diode (1 uA)
+   * - ``vcm``
+     - output common-mode reference
+
+A positive differential input raises ``outp - outn``. The clock generator is a transmission-gate
+master-slave flip-flop whose inverted output feeds its input, followed by two cross-coupled NOR gates with
+two inverters of delay in each feedback path. It gives ``ph1``, ``ph2`` and their complements, which drive
+the NMOS and PMOS switches.
+
+Common-mode feedback
+--------------------
+
+Two NMOS pairs compare ``outp`` and ``outn`` with ``vcm``. Their ``vcm`` sides feed a PMOS diode that the
+loads mirror, so a rising output common mode lowers the load current. Each side of a pair has its own tail,
+and the two sides are joined by a chain of triode NMOS devices with their gates on ``vdd``. A pair in weak
+inversion is linear over only about 50 mV, and the first design, without the chain, lost the output common
+mode as soon as one output left that range: the upper output then met the PMOS cascode, and the measured
+swing at 1.62 V was 0.69 to 0.72 Vpp. With about 430 kOhm between the sides, the pairs stay linear over
+0.3 V and the same corners give 0.90 to 1.04 Vpp.
+
+Sizing
+------
+
+Each device is chosen by gm/ID (or, on the flat shoulder of the SKY130 pfet, by current density) and length
+at the typical corner, and its width follows from the table. A device at least half as wide as the kit's
+wide finger (10 um) is drawn in fingers of that width and looked up in the wide tables; a narrower one is
+drawn in fingers of the narrow width (1 um) and looked up in the narrow tables, which
+``alosizer characterise --narrow`` sweeps at that width, because the SKY130 models are binned in width. A
+diode of 0.45 um read from the 10 um table sat 65 mV off its simulated gate voltage, which left the PMOS load
+cascode in triode and the predicted gain 6.7 dB over the simulated one.
+
+Every mirror is a whole number of its reference's fingers. The cascode gates come from diode-connected
+devices of 8 um length, sized so that each stack device keeps its saturation voltage plus 50 mV at the
+typical corner. The NMOS and PMOS cascode pairs are then grown until each cascode-mismatch term of the
+residual offset stays within its 1.5 uV share (3 sigma) of the 5 uV budget. The choices and the reason for
+each are in ``designs/sizing_sky130.toml``, and C_int and the gain target come from
+``designs/integrator_sky130.toml``, which the loop model reads too.
+
+The sizer never stops on a target it cannot meet. It writes its closest design and lists what it missed in
+the sizing report, ``views/sky130/chopper_integrator.md``, which also gives every device with its reason,
+the predicted rows and headroom at every corner, the offset terms, the figures simulated on the schematic
+next to the predictions, and the sizer's prediction for the SG13G2 budget.
+
+Benches
+-------
+
+The benches ``ac``, ``noise``, ``swing`` and ``supply`` are jinja2 templates in
+``alosizer/templates/benches/``, rendered by ``alosizer/benches.py``; ``alosizer/measure.py`` fits the noise
+density and reads the swing. The thermopile is 84 kOhm in each leg around ``vicm``, and a bench servo of
+ideal elements holds the operating point with a loop gain of about 1e-9 times the DC gain at the 1 mHz
+reading frequency. ``make measured`` runs every bench on the schematic at the four corners with
+``signoff sim`` and writes ``views/sky130/chopper_integrator.measured.toml``, which the sizing report reads.
+
+The rows on the schematic (``make measured``, the run recorded in that file):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_27_1v80
+     - ss_m40_1v62
+     - ff_50_1v62
+     - ff_50_1v98
+   * - gain (dB)
+     - at least 70
+     - 100.8
+     - 99.1
+     - 99.8
+     - 100.8
+   * - noise (nV/rtHz)
+     - at most 40
+     - 33.6
+     - 25.9
+     - 36.8
+     - 36.1
+   * - swing (Vpp)
+     - at least 0.8
+     - 1.13
+     - 1.04
+     - 0.90
+     - 1.20
+   * - supply (uA)
+     - at most 60
+     - 24.6
+     - 24.1
+     - 24.6
+     - 24.7
+
+The stretch rows were read by ``signoff run signoff/integrator_sky130.toml`` on the first sized design,
+before the common-mode pairs were degenerated: 4 of 40 mismatch samples fell under 80 dB of CMRR (74.8 dB at
+worst) and 8 of 40 under 80 dB of PSRR (72.9 dB at worst). They are printed by every signoff run.
