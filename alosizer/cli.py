@@ -145,13 +145,12 @@ def loop_command(arguments):
     from . import loop
 
     kit = load_kit(arguments.kit)
-    integrator = loop.load_integrator(kit.name)
+    integrator, gain_target = loop.load_integrator(kit.name)
+    study = loop.load_study(kit.name)
     if arguments.study:
-        lines, _ = loop.study(kit, integrator)
-    else:
-        lines = loop.report(kit, integrator, arguments.out)
-    for line in lines:
-        print(line)
+        lines, _, _ = loop.study_lines(kit, integrator, gain_target, study)
+        print("\n".join(lines), flush=True)
+    print("\n".join(loop.report(kit, integrator, gain_target, study, arguments.out)))
 
 
 def measured_command(arguments):
@@ -189,7 +188,8 @@ def main(argv=None):
     command = commands.add_parser("loop", help="behavioural model of the thermal sigma-delta loop")
     command.add_argument("--kit", required=True)
     command.add_argument("--out", default="build")
-    command.add_argument("--study", action="store_true", help="sweep C_int and the DC gain with the integrator clamped")
+    command.add_argument("--study", action="store_true",
+                         help="first sweep C_int and the DC gain in the design setting and choose them")
     command.set_defaults(run=loop_command)
     command = commands.add_parser("measured", help="the integrator's rows on its schematic at every corner, by signoff sim")
     command.add_argument("--kit", required=True)

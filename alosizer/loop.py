@@ -5,14 +5,14 @@ from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
-from scipy.signal import welch
+from scipy.signal import welch, windows
 
 from . import equations as eq
 
 DESIGNS = Path(__file__).resolve().parents[1] / "designs"
 
 # table 3-2 of the thesis
-THERMOPILE_NOISE = 64e-6
+TABLE_NOISE = 64e-6
 SENSITIVITY = 12e-3
 P_REF = 25e-3
 F_S = 8192.0
@@ -20,21 +20,35 @@ BAND = 1.0
 PREAMP_DB = 60.0
 DELTA = 2.0
 
-# textbook constants at 300 K (Incropera, tables A.1 and A.3)
+# thermopile of thesis section 5.1.2
+THERMOPILE_RESISTANCE = 168e3
+TEMPERATURE = 300.0
+BOLTZMANN = 1.380649e-23
+
+# 64 uV rms added once per clock period, as the thesis's Simulink model does
+TABLE_DENSITY = 2 * TABLE_NOISE**2 / F_S
+KTR_DENSITY = 4 * BOLTZMANN * TEMPERATURE * THERMOPILE_RESISTANCE
+
+# textbook constants at 300 K (Incropera, tables A.1, A.2 and A.3)
 SILICON = {"conductivity": 148.0, "density": 2330.0, "heat_capacity": 712.0}
 OXIDE = {"conductivity": 1.38, "density": 2220.0, "heat_capacity": 745.0}
+ALUMINA = {"conductivity": 36.0, "density": 3970.0, "heat_capacity": 765.0}
 
-GEOMETRY = {
-    "chip": 4e-3,
-    "thickness": 675e-6,
-    "heater_to_junction": 1e-3,
-    "oxide": 1e-6,
-    "sections": 20,
-}
+GEOMETRY = {"chip": 4e-3, "thickness": 675e-6, "heater_to_junction": 1e-3, "oxide": 1e-6, "sections": 20}
 
-LOW_EDGE = 0.01
-SETTLE = 4096
-PARAMETER_KEYS = ("gm_us", "white_nv", "flicker_corner_hz", "c_int_pf", "gain_db", "swing_vpp", "offset_uv")
+# assumed: the thesis gives neither glue thickness nor conductivity
+PACKAGE = {"disc": 0.25e-3, "glue": 25e-6, "glue_conductivity": 0.3}
+
+JUNCTIONS = (0.75e-3, 1.0e-3, 1.25e-3)
+SETTLE = 8192
+RECORD = 8192
+CHUNK = 4096
+MINIMUM_SEEDS = 8
+MINIMUM_INPUTS = 5
+
+INTEGRATOR_KEYS = ("gm_us", "c_int_pf", "gain_db", "gain_target_db", "swing_vpp", "white_nv",
+                   "flicker_corner_hz", "offset_uv", "raw_offset_mv")
+MAY_BE_ZERO = ("flicker_corner_hz", "offset_uv", "raw_offset_mv")
 
 
 class LoopError(ValueError):
@@ -43,48 +57,93 @@ class LoopError(ValueError):
 
 # thermal ladder
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False)
 class Ladder:
-    resistance: float
-    capacitance: float
-    sections: int
-    output: int
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    pick: np.ndarray
+    junction: str
+    name: str = ""
 
-    def matrices(self):
-        nodes = self.sections
-        conductance = np.zeros((nodes, nodes))
-        for left in range(nodes):
-            right = left + 1
-            conductance[left, left] += 1 / self.resistance
-            if right < nodes:
-                conductance[right, right] += 1 / self.resistance
-                conductance[left, right] -= 1 / self.resistance
-                conductance[right, left] -= 1 / self.resistance
-        capacitance = np.full(nodes, self.capacitance)
-        capacitance[0] /= 2
-        return conductance, capacitance
+    @property
+    def nodes(self):
+        return len(self.capacitance)
+
+    @property
+    def dc(self):
+        return float(abs(thermal_response(self, [0.0])[0]))
 
 
-def thermal_ladder(geometry=GEOMETRY, material=SILICON):
+def chain(resistance, capacitance, sections):
+    """Conductance matrix and node capacitances of an RC ladder grounded after its last node."""
+    conductance = np.zeros((sections, sections))
+    for left in range(sections):
+        conductance[left, left] += 1 / resistance
+        if left + 1 < sections:
+            conductance[left + 1, left + 1] += 1 / resistance
+            conductance[left, left + 1] -= 1 / resistance
+            conductance[left + 1, left] -= 1 / resistance
+    capacitances = np.full(sections, capacitance)
+    capacitances[0] /= 2
+    return conductance, capacitances
+
+
+def junction_pick(position, step, sections, nodes):
+    """Weights that read the temperature at position, between the two nearest nodes when it lies off them."""
+    place = round(position / step, 9)
+    if not 0 < place < sections:
+        raise LoopError(f"the thermopile junction at {position * 1e3:g} mm lies outside the ladder,"
+                        f" which runs from the heater to {sections * step * 1e3:g} mm")
+    lower = math.floor(place)
+    share = place - lower
+    pick = np.zeros(nodes)
+    pick[lower] = 1 - share
+    if share > 0:
+        if lower + 1 < sections:
+            pick[lower + 1] = share
+        where = f"between nodes {lower} and {lower + 1}, weights {1 - share:.2f} and {share:.2f}"
+    else:
+        where = f"at node {lower}"
+    return pick, f"{where} ({position * 1e3:g} mm)"
+
+
+def thermal_ladder(geometry=GEOMETRY, material=SILICON, junction=None, package=None):
     """Half of the chip, from the heater at the edge to the centre line.
 
-    The centre line is at zero differential temperature by symmetry, so the
-    last node is grounded and the ladder's DC gain is finite without any path
-    into the package.
+    The centre line is at zero differential temperature by symmetry, so the node after the
+    last one is grounded. With a package, a second ladder of alumina lies under the silicon
+    and each pair of nodes is joined through the glue and half of each thickness.
     """
-    half = geometry["chip"] / 2
+    junction = geometry["heater_to_junction"] if junction is None else junction
     sections = geometry["sections"]
-    step = half / sections
-    area = geometry["chip"] * geometry["thickness"]
-    output = round(geometry["heater_to_junction"] / step)
-    if not 0 < output < sections:
-        raise LoopError(f"the thermopile junction at {geometry['heater_to_junction']} m lies outside the ladder")
-    return Ladder(
-        resistance=step / (material["conductivity"] * area),
-        capacitance=material["density"] * material["heat_capacity"] * area * step,
-        sections=sections,
-        output=output,
-    )
+    step = geometry["chip"] / 2 / sections
+    width = geometry["chip"]
+    area = width * geometry["thickness"]
+    conductance, capacitance = chain(step / (material["conductivity"] * area),
+                                     material["density"] * material["heat_capacity"] * area * step, sections)
+    name = f"{junction * 1e3:g} mm"
+    if package:
+        disc = width * package["disc"]
+        below, below_capacitance = chain(step / (ALUMINA["conductivity"] * disc),
+                                         ALUMINA["density"] * ALUMINA["heat_capacity"] * disc * step, sections)
+        footprint = width * step
+        vertical = (package["glue"] / (package["glue_conductivity"] * footprint)
+                    + geometry["thickness"] / 2 / (material["conductivity"] * footprint)
+                    + package["disc"] / 2 / (ALUMINA["conductivity"] * footprint))
+        share = np.full(sections, 1 / vertical)
+        share[0] /= 2
+        coupling = np.diag(share)
+        conductance = np.block([[conductance + coupling, -coupling], [-coupling, below + coupling]])
+        capacitance = np.concatenate([capacitance, below_capacitance])
+        name += ", package"
+    pick, where = junction_pick(junction, step, sections, len(capacitance))
+    return Ladder(conductance=conductance, capacitance=capacitance, pick=pick, junction=where, name=name)
+
+
+def ladder_variants(geometry=GEOMETRY):
+    variants = [thermal_ladder(geometry, junction=position) for position in JUNCTIONS]
+    variants.append(thermal_ladder(geometry, package=PACKAGE))
+    return variants
 
 
 def oxide_time_constant(geometry=GEOMETRY, material=OXIDE):
@@ -94,23 +153,22 @@ def oxide_time_constant(geometry=GEOMETRY, material=OXIDE):
 
 def thermal_response(ladder, frequencies):
     """Transfer impedance from heater power to junction temperature (K/W)."""
-    conductance, capacitance = ladder.matrices()
-    drive = np.zeros(ladder.sections)
+    drive = np.zeros(ladder.nodes)
     drive[0] = 1.0
     values = []
     for frequency in np.atleast_1d(frequencies):
-        system = conductance + 2j * math.pi * frequency * np.diag(capacitance)
-        values.append(np.linalg.solve(system, drive)[ladder.output])
+        system = ladder.conductance + 2j * math.pi * frequency * np.diag(ladder.capacitance)
+        values.append(ladder.pick @ np.linalg.solve(system, drive))
     return np.array(values)
 
 
 def phase_crossing(response, degrees, low=0.1, high=5000.0):
-    """Frequency (Hz) at which the unwrapped phase of response first reaches degrees."""
+    """Frequency (Hz) at which the unwrapped phase of response first reaches degrees, None if it does not."""
     frequencies = np.logspace(math.log10(low), math.log10(high), 4000)
     phase = np.degrees(np.unwrap(np.angle(response(frequencies))))
     below = np.nonzero(phase <= degrees)[0]
     if len(below) == 0 or below[0] == 0:
-        return math.nan
+        return None
     index = below[0]
     share = (degrees - phase[index - 1]) / (phase[index] - phase[index - 1])
     return float(frequencies[index - 1] * (frequencies[index] / frequencies[index - 1]) ** share)
@@ -123,11 +181,12 @@ class Integrator:
     gm: float
     c_int: float
     gain_db: float
-    white: float
-    flicker_corner: float
-    offset: float
-    swing: float
-    source: str
+    white: float = 0.0
+    flicker_corner: float = 0.0
+    offset: float = 0.0
+    swing: float | None = None
+    raw_offset: float = 0.0
+    source: str = ""
 
     @property
     def gain(self):
@@ -137,30 +196,61 @@ class Integrator:
     def pole(self):
         return eq.integrator_pole(self.gm, self.gain, self.c_int)
 
+    @property
+    def ripple(self):
+        """Peak-to-peak triangle that the chopped raw offset leaves on the output.
+
+        The chopper toggles on every rising clock edge, so each ramp lasts one clock period.
+        """
+        return self.gm * self.raw_offset / (self.c_int * F_S)
+
+    @property
+    def clamp(self):
+        if self.swing is None:
+            return math.inf
+        limit = (self.swing - self.ripple) / 2
+        if limit <= 0:
+            raise LoopError(f"the chopper ripple of {self.ripple:.3g} Vpp takes the whole {self.swing:g} Vpp swing")
+        return limit
+
     def response(self, frequencies):
         return self.gain / (1 + 1j * np.asarray(frequencies) / self.pole)
 
 
-def load_integrator(kit_name, directory=DESIGNS):
-    path = Path(directory) / f"loop_{kit_name}.toml"
+# the chopped OTA-C integrator of thesis table 5-2, with the 25 uS of the plan
+THESIS_INTEGRATOR = Integrator(gm=25e-6, c_int=120e-12, gain_db=eq.gain_db(25e-6 * 1.5e9),
+                               source="thesis table 5-2")
+
+
+def _read_toml(path, what):
     if not path.is_file():
-        raise LoopError(f"{path}: no loop parameter file for kit {kit_name}")
+        raise LoopError(f"{path}: no {what}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise LoopError(f"{path}: not readable as TOML ({error})") from None
+
+
+def _number(path, data, key, zero=False):
+    value = data.get(key)
+    if value is None:
+        raise LoopError(f"{path}: missing entry '{key}'")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LoopError(f"{path}: entry '{key}' must be a number, not {value!r}")
+    if value < 0 or (value == 0 and not zero):
+        raise LoopError(f"{path}: entry '{key}' must be positive, not {value!r}")
+    return float(value)
+
+
+def load_integrator(kit_name, directory=DESIGNS):
+    """The integrator's figures and its gain target from designs/integrator_KIT.toml."""
+    path = Path(directory) / f"integrator_{kit_name}.toml"
+    data = _read_toml(path, f"integrator file for kit {kit_name}")
     source = data.get("source")
-    if not isinstance(source, str) or not source:
-        raise LoopError(f"{path}: entry 'source' must name the run the figures came from")
-    values = {}
-    for key in PARAMETER_KEYS:
-        value = data.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise LoopError(f"{path}: entry '{key}' must be a number, not {value!r}")
-        if value < 0 or (value == 0 and key not in ("flicker_corner_hz", "offset_uv")):
-            raise LoopError(f"{path}: entry '{key}' must be positive, not {value!r}")
-        values[key] = float(value)
-    return Integrator(
+    if not isinstance(source, str) or not source.strip():
+        raise LoopError(f"{path}: entry 'source' must name the run that measured the figures")
+    values = {key: _number(path, data, key, key in MAY_BE_ZERO) for key in INTEGRATOR_KEYS}
+    integrator = Integrator(
         gm=values["gm_us"] * 1e-6,
         c_int=values["c_int_pf"] * 1e-12,
         gain_db=values["gain_db"],
@@ -168,20 +258,89 @@ def load_integrator(kit_name, directory=DESIGNS):
         flicker_corner=values["flicker_corner_hz"],
         offset=values["offset_uv"] * 1e-6,
         swing=values["swing_vpp"],
+        raw_offset=values["raw_offset_mv"] * 1e-3,
         source=source,
+    )
+    try:
+        integrator.clamp
+    except LoopError as error:
+        raise LoopError(f"{path}: {error}") from None
+    return integrator, values["gain_target_db"]
+
+
+@dataclass(frozen=True)
+class Counts:
+    seeds: tuple
+    inputs: tuple
+    periods: int
+    segment: int
+
+    @property
+    def low(self):
+        """Lowest frequency of the in-band estimate, two bins above DC."""
+        return 2 * F_S / self.segment
+
+
+@dataclass(frozen=True)
+class Study:
+    c_int_pf: tuple
+    gain_db: tuple
+    counts: Counts
+    fitting_pf: float
+    clamp_share: float
+    inl: float
+    noise_margin_db: float
+    gain_margin_db: float
+
+
+def _list(path, data, key, kind=float, length=1):
+    value = data.get(key)
+    if value is None:
+        raise LoopError(f"{path}: missing entry '{key}'")
+    if not isinstance(value, list) or len(value) < length:
+        raise LoopError(f"{path}: entry '{key}' must be a list of at least {length}, not {value!r}")
+    for item in value:
+        if isinstance(item, bool) or not isinstance(item, (int, float) if kind is float else int) \
+                or not math.isfinite(item):
+            raise LoopError(f"{path}: entry '{key}' holds {item!r}, which is not a {kind.__name__}")
+    return tuple(kind(item) for item in value)
+
+
+def load_study(kit_name, directory=DESIGNS):
+    """The loop's own figures from designs/loop_KIT.toml: the study grid, its counts and its criteria."""
+    path = Path(directory) / f"loop_{kit_name}.toml"
+    data = _read_toml(path, f"loop file for kit {kit_name}")
+    seeds = _list(path, data, "seeds", int, MINIMUM_SEEDS)
+    inputs = _list(path, data, "inputs", float, MINIMUM_INPUTS)
+    if len(set(seeds)) != len(seeds):
+        raise LoopError(f"{path}: entry 'seeds' repeats a seed")
+    if any(not -1 < value < 1 for value in inputs):
+        raise LoopError(f"{path}: entry 'inputs' must lie between -1 and 1 of full scale")
+    if 0.0 not in inputs:
+        raise LoopError(f"{path}: entry 'inputs' must include zero, where K and the tone are read")
+    segment = int(_number(path, data, "segment"))
+    if 2 * F_S / segment > BAND:
+        raise LoopError(f"{path}: entry 'segment' must resolve the band, so at least {int(2 * F_S / BAND)} periods")
+    periods = int(_number(path, data, "periods"))
+    if periods < 2 * segment:
+        raise LoopError(f"{path}: entry 'periods' must be at least two segments")
+    capacitances = _list(path, data, "c_int_pf")
+    gains = _list(path, data, "gain_db")
+    if any(value <= 0 for value in capacitances):
+        raise LoopError(f"{path}: entry 'c_int_pf' must hold positive capacitances")
+    return Study(
+        c_int_pf=capacitances,
+        gain_db=gains,
+        counts=Counts(seeds=seeds, inputs=inputs, periods=periods, segment=segment),
+        fitting_pf=_number(path, data, "fitting_pf"),
+        clamp_share=_number(path, data, "clamp_share", zero=True),
+        inl=_number(path, data, "inl"),
+        noise_margin_db=_number(path, data, "noise_margin_db"),
+        gain_margin_db=_number(path, data, "gain_margin_db", zero=True),
     )
 
 
 # quantizer
-
-def effective_gain(samples):
-    """Quasi-linear gain K = E[|y|] / E[y^2] of a one-bit quantizer (thesis equation 3-10)."""
-    samples = np.asarray(samples, dtype=float)
-    power = np.mean(samples**2)
-    if not power > 0:
-        raise LoopError("the quantizer input is zero, so K is not defined")
-    return float(np.mean(np.abs(samples)) / power)
-
 
 def quantization_noise_density(delta=DELTA, f_s=F_S):
     """Two-sided density Delta^2 / (12 f_s) of thesis equation 3-9."""
@@ -212,212 +371,518 @@ def amplifier_density(integrator, frequencies):
     return integrator.white**2 * (1 + integrator.flicker_corner / np.asarray(frequencies))
 
 
-def in_band(ladder, integrator, k, p_ref=P_REF):
-    """In-band rms of each noise at the modulator output, in units of full scale."""
-    frequencies = np.logspace(math.log10(LOW_EDGE), math.log10(BAND), 2000)
-    quantization = np.abs(ntf_quantization(frequencies, ladder, integrator, k, p_ref)) ** 2
-    electronic = np.abs(ntf_electronic(frequencies, ladder, integrator, k, p_ref)) ** 2
+def in_band(ladder, integrator, k, thermopile, frequencies):
+    """In-band rms of each noise at the modulator output, in units of full scale.
+
+    Each is the mean one-sided density over frequencies times the band, which is how the
+    nonlinear runs are read.
+    """
+    frequencies = np.asarray(frequencies)
+    quantization = np.abs(ntf_quantization(frequencies, ladder, integrator, k)) ** 2
+    electronic = np.abs(ntf_electronic(frequencies, ladder, integrator, k)) ** 2
     densities = {
         "quantization": 2 * quantization_noise_density() * quantization,
-        "thermopile": 2 * THERMOPILE_NOISE**2 / F_S * electronic,
+        "thermopile": thermopile * electronic,
     }
-    if integrator:
+    if integrator and integrator.white > 0:
         densities["amplifier"] = amplifier_density(integrator, frequencies) * electronic
-    return {name: float(math.sqrt(np.trapezoid(values, frequencies))) for name, values in densities.items()}
+    terms = {name: float(math.sqrt(np.mean(values) * BAND)) for name, values in densities.items()}
+    terms["total"] = float(math.sqrt(sum(value**2 for value in terms.values())))
+    return terms
+
+
+def stays_below(electronic, quantization):
+    """The requirement's verdict: the amplifier's in-band noise lies below the quantization noise."""
+    for name, value in (("electronic", electronic), ("quantization", quantization)):
+        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+            raise LoopError(f"the {name} noise {value!r} is not a positive number, so no verdict")
+    return electronic < quantization
+
+
+def loop_crossing(ladder, integrator):
+    """Frequency at which the thermal filter and the integrator with its pole reach -180 degrees."""
+    def response(frequencies):
+        return thermal_response(ladder, frequencies) * integrator.response(frequencies)
+    return phase_crossing(response, -180)
+
+
+# noise sequences
+
+def white_sequence(rng, count, density, f_s=F_S):
+    """Samples held for one clock period whose one-sided density is density (V^2/Hz)."""
+    return rng.standard_normal(count) * math.sqrt(density * f_s / 2)
+
+
+def flicker_sequence(rng, count, density, corner, f_s=F_S):
+    """Noise of one-sided density density * corner / f, zero below f_s / count and at f_s / 2."""
+    if corner <= 0 or density <= 0:
+        return np.zeros(count)
+    bins = count // 2 + 1
+    frequencies = np.fft.rfftfreq(count, 1 / f_s)
+    shape = np.zeros(bins)
+    shape[1:] = np.sqrt(density * corner / frequencies[1:])
+    if count % 2 == 0:
+        shape[-1] = 0.0
+    # each complex bin carries the power of two real parts, so E|X|^2 = S count f_s / 2
+    spectrum = (rng.standard_normal(bins) + 1j * rng.standard_normal(bins)) / math.sqrt(2)
+    return np.fft.irfft(spectrum * shape, count) * math.sqrt(count * f_s / 2)
+
+
+def series_noise(seed, count, thermopile, integrator):
+    """Voltage in series with the thermopile for one seed: thermopile and amplifier noise and the offset."""
+    rng = np.random.default_rng(seed)
+    series = white_sequence(rng, count, thermopile) if thermopile > 0 else np.zeros(count)
+    if integrator:
+        if integrator.white > 0:
+            series += white_sequence(rng, count, integrator.white**2)
+            series += flicker_sequence(rng, count, integrator.white**2, integrator.flicker_corner)
+        series += integrator.offset
+    return series
 
 
 # time-domain loop
 
 def discrete_loop(ladder, integrator, f_s=F_S):
-    """Zero-order-hold model over one clock period.
+    """Zero-order-hold step over one clock period.
 
-    Inputs are heater power (W) and the voltage in series with the thermopile
-    (V). The last state is the integrator output when there is one.
+    Rows of the returned matrix give the next ladder nodes, the integrator output when there
+    is one, and the junction temperature. Columns take the same rows, then the heater power (W)
+    and the voltage in series with the thermopile (V). The junction row is read, never fed back.
     """
-    conductance, capacitance = ladder.matrices()
-    thermal = -conductance / capacitance[:, None]
-    nodes = ladder.sections
+    nodes = ladder.nodes
     states = nodes + (1 if integrator else 0)
-    matrix = np.zeros((states + 2, states + 2))
-    matrix[:nodes, :nodes] = thermal
-    matrix[0, states] = 1 / capacitance[0]
+    continuous = np.zeros((states + 2, states + 2))
+    continuous[:nodes, :nodes] = -ladder.conductance / ladder.capacitance[:, None]
+    continuous[0, states] = 1 / ladder.capacitance[0]
     if integrator:
         rate = integrator.gm / integrator.c_int
-        matrix[nodes, ladder.output] = rate * SENSITIVITY
-        matrix[nodes, nodes] = -rate / integrator.gain
-        matrix[nodes, states + 1] = rate
-    step = expm(matrix / f_s)
-    return step[:states, :states], step[:states, states], step[:states, states + 1]
+        continuous[nodes, :nodes] = rate * SENSITIVITY * ladder.pick
+        continuous[nodes, nodes] = -rate / integrator.gain
+        continuous[nodes, states + 1] = rate
+    exact = expm(continuous / f_s)[:states]
+    step = np.zeros((states + 1, states + 3))
+    step[:states, :states] = exact[:, :states]
+    step[:states, states + 1:] = exact[:, states:]
+    step[states] = ladder.pick @ step[:nodes]
+    return step
 
 
-def flicker_sequence(rng, count, density, corner, f_s=F_S):
-    """Noise of one-sided density density * corner / f, zero below f_s / count."""
-    if corner <= 0 or density <= 0:
-        return np.zeros(count)
-    spectrum = rng.standard_normal(count // 2 + 1) + 1j * rng.standard_normal(count // 2 + 1)
-    frequencies = np.fft.rfftfreq(count, 1 / f_s)
-    shape = np.zeros_like(frequencies)
-    shape[1:] = np.sqrt(density * corner / frequencies[1:])
-    samples = np.fft.irfft(spectrum * shape, count)
-    return samples * math.sqrt(count * f_s / 2)
+@dataclass
+class Trace:
+    bits: np.ndarray
+    inputs: np.ndarray
+    k: np.ndarray
+    peak: np.ndarray
+    railed: np.ndarray
+    thermal: np.ndarray
+    output: np.ndarray
+    junction: np.ndarray
 
 
-def simulate(ladder, integrator, periods, seed, alpha=0.0, clamp=True, noise=True, p_ref=P_REF):
-    """Nonlinear run of the loop for a count of clock periods.
+def simulate(ladder, integrator, series, inputs, which=None, clamp=None, periods=None, settle=SETTLE,
+             watch=0, p_ref=P_REF):
+    """Nonlinear runs of the loop, one per column, for a count of clock periods.
 
-    integrator None gives the first-order loop, in which the preamplifier sees
-    the thermopile directly. Returns the bitstream, the quantizer input, the
-    integrator output and the thermopile voltage after the settling periods.
+    series holds one noise sequence per seed (rows are periods) and which picks the sequence of
+    each column, so that the inputs of one seed share its noise. clamp gives each column's
+    output limit (V, inf for none). integrator None gives the first-order loop, in which the
+    preamplifier sees the thermopile directly. Statistics are taken after the settling periods,
+    and the quantizer input and junction temperature of column watch are kept for a while.
     """
-    rng = np.random.default_rng(seed)
-    total = periods + SETTLE
-    series = np.zeros(total)
-    if noise:
-        series += rng.standard_normal(total) * THERMOPILE_NOISE
-        if integrator:
-            series += rng.standard_normal(total) * integrator.white * math.sqrt(F_S / 2)
-            series += flicker_sequence(rng, total, integrator.white**2, integrator.flicker_corner)
-    if integrator:
-        series += integrator.offset
+    inputs = np.asarray(inputs, dtype=float)
+    columns = len(inputs)
+    series = np.asarray(series, dtype=float).reshape(len(series), -1)
+    which = np.zeros(columns, dtype=int) if which is None else np.asarray(which)
+    total = len(series)
+    periods = total - settle if periods is None else periods
+    if periods <= 0 or settle + periods > total:
+        raise LoopError(f"the noise sequences hold {total} periods, fewer than {settle} + {periods}")
+    limit = np.full(columns, math.inf) if clamp is None else np.broadcast_to(np.asarray(clamp, float), (columns,))
+    if not integrator and np.isfinite(limit).any():
+        raise LoopError("the first-order loop has no integrator to clamp")
 
-    state_step, power_step, noise_step = discrete_loop(ladder, integrator)
-    count = len(power_step)
-    step = np.hstack([state_step, power_step[:, None], noise_step[:, None]])
+    step = discrete_loop(ladder, integrator)
+    states = step.shape[0] - 1
+    junction_row = states
+    power_row, series_row = states + 1, states + 2
     preamp = eq.gain_from_db(PREAMP_DB)
-    limit = integrator.swing / 2 if (integrator and clamp) else math.inf
-    junction_index = ladder.output
-    last = count - 1
+    present = np.zeros((states + 3, columns))
+    following = np.zeros_like(present)
+
+    bits = np.empty((periods, columns), dtype=np.int8)
+    quantizer = np.empty((CHUNK, columns))
+    junction = np.empty((CHUNK, columns))
+    absolute = np.zeros(columns)
+    square = np.zeros(columns)
+    peak = np.zeros(columns)
+    railed = np.zeros(columns)
+    thermal = np.zeros(columns)
+    record = min(RECORD, periods)
+    output = np.empty(record)
+    junction_record = np.empty(record)
+
+    def gather(rows, start):
+        nonlocal peak, thermal
+        values, temperatures = quantizer[:rows], junction[:rows]
+        absolute[:] += np.abs(values).sum(axis=0)
+        square[:] += (values**2).sum(axis=0)
+        peak = np.maximum(peak, np.abs(values).max(axis=0))
+        railed[:] += (np.abs(values) >= limit * (1 - 1e-9)).sum(axis=0)
+        thermal = np.maximum(thermal, np.abs(temperatures).max(axis=0))
+        if start < record:
+            count = min(rows, record - start)
+            output[start:start + count] = values[:count, watch]
+            junction_record[start:start + count] = temperatures[:count, watch]
 
     # two buffers swapped every period, because the loop is bound by numpy call overhead
-    present = np.zeros(count + 2)
-    following = np.zeros(count + 2)
-    bits = np.empty(total)
-    quantizer = np.empty(total)
-    output = np.zeros(total)
-    junction = np.empty(total)
-    for index in range(total):
-        thermopile = SENSITIVITY * present[junction_index]
+    row = 0
+    for index in range(settle + periods):
         if integrator:
-            value = present[last]
-            output[index] = value
+            value = present[states - 1]
         else:
-            value = thermopile + series[index]
-        quantizer[index] = preamp * value
-        bit = 1.0 if value >= 0 else -1.0
-        bits[index] = bit
-        junction[index] = thermopile
-        present[count] = (alpha - bit) * p_ref
-        present[count + 1] = series[index]
-        np.dot(step, present, out=following[:count])
+            value = SENSITIVITY * present[junction_row] + series[index, which]
+        bit = np.where(value >= 0, 1.0, -1.0)
+        kept = index - settle
+        if kept >= 0:
+            bits[kept] = bit
+            quantizer[row] = value
+            junction[row] = present[junction_row]
+            row += 1
+            if row == CHUNK:
+                gather(row, kept + 1 - row)
+                row = 0
+        np.subtract(inputs, bit, out=present[power_row])
+        present[power_row] *= p_ref
+        np.take(series[index], which, out=present[series_row])
+        np.dot(step, present, out=following[:states + 1])
         if integrator:
-            value = following[last]
-            if value > limit:
-                following[last] = limit
-            elif value < -limit:
-                following[last] = -limit
+            np.clip(following[states - 1], -limit, limit, out=following[states - 1])
         present, following = following, present
-    keep = slice(SETTLE, None)
-    return {"bits": bits[keep], "quantizer": quantizer[keep], "output": output[keep], "thermopile": junction[keep]}
+    if row:
+        gather(row, periods - row)
+
+    # quasi-linear gain K = E[|y|] / E[y^2] of the quantizer input y, thesis equation 3-10
+    if not np.all(square > 0):
+        raise LoopError("a quantizer input stayed at zero, so K is not defined")
+    k = absolute / square / preamp
+    if integrator is None:
+        peak[:] = math.nan
+        railed[:] = 0
+    return Trace(bits=bits, inputs=inputs, k=k, peak=peak, railed=railed / periods, thermal=thermal,
+                 output=output, junction=junction_record)
 
 
 def spectrum(samples, segment):
-    frequencies, density = welch(samples, fs=F_S, window="hann", nperseg=min(segment, len(samples)))
-    return frequencies, density
+    return welch(samples, fs=F_S, window="hann", nperseg=min(segment, len(samples)), axis=0)
+
+
+def _by_columns(function, samples, width=8):
+    samples = np.asarray(samples)
+    if samples.ndim == 1:
+        return function(samples.astype(float))
+    return np.concatenate([function(samples[:, start:start + width].astype(float))
+                           for start in range(0, samples.shape[1], width)], axis=-1)
 
 
 def simulated_in_band(bits, segment):
-    """Rms of the bitstream between two bins and the band edge, scaled to the whole band."""
-    frequencies, density = spectrum(bits - np.mean(bits), segment)
-    inside = (frequencies >= 2 * frequencies[1]) & (frequencies <= BAND)
-    return float(math.sqrt(np.mean(density[inside]) * BAND))
+    """Rms of each bitstream column over the band, from its mean density between two bins and the band edge."""
+    def one(samples):
+        frequencies, density = spectrum(samples, segment)
+        inside = (frequencies >= 2 * frequencies[1]) & (frequencies <= BAND)
+        if not inside.any():
+            raise LoopError(f"a segment of {segment} periods resolves nothing below {BAND:g} Hz")
+        return np.sqrt(np.mean(density[inside], axis=0) * BAND)
+    return _by_columns(one, bits)
 
 
-def peak_tone(bits, segment):
-    frequencies, density = spectrum(bits, segment)
-    above = frequencies > 2 * BAND
-    return float(frequencies[above][np.argmax(density[above])])
+def peak_tone(samples, segment):
+    def one(block):
+        frequencies, density = spectrum(block, segment)
+        above = frequencies > 2 * BAND
+        return frequencies[above][np.argmax(density[above], axis=0)]
+    return _by_columns(one, samples)
+
+
+def windowed_mean(samples):
+    """Mean of each column under a Blackman-Harris window.
+
+    A plain mean of a bitstream that carries a 20 to 90 Hz tone keeps an error of about
+    f_s / (pi N f_tone), some 1e-3 of full scale at 2^18 periods, which would pass for nonlinearity.
+    """
+    weights = windows.blackmanharris(len(samples), sym=True)
+    weights /= weights.sum()
+    return _by_columns(lambda block: weights @ block, samples)
 
 
 def tone_amplitude(samples):
     """Amplitude of a waveform that one tone dominates, as sqrt(2) times its rms.
 
-    A DFT at the peak frequency would read low, because the tone wanders in
-    frequency over a run.
+    A DFT at the peak frequency would read low, because the tone wanders in frequency over a run.
     """
     return float(math.sqrt(2) * np.std(samples))
+
+
+def linearity(inputs, means):
+    """Gain, offset and the largest residual of a straight-line fit of the bitstream mean to the input."""
+    inputs = np.asarray(inputs, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if len(inputs) < 3 or len(np.unique(inputs)) != len(inputs) or not np.all(np.isfinite(means)):
+        raise LoopError("a linearity fit needs three or more distinct inputs and finite means")
+    gain, offset = np.polyfit(inputs, means, 1)
+    residual = means - (gain * inputs + offset)
+    return float(gain), float(offset), float(np.max(np.abs(residual)))
 
 
 def decibels(value):
     return 20 * math.log10(value)
 
 
-# report
+# runs
 
-def run(kit, integrator, periods=2**19, seed=1, segment=2**18, clamp=True):
-    ladder = thermal_ladder()
-    first = simulate(ladder, None, periods, seed)
-    second = simulate(ladder, integrator, periods, seed, clamp=clamp)
-    k_first = effective_gain(first["quantizer"])
-    k_second = effective_gain(second["quantizer"])
-    tone = peak_tone(second["bits"], segment)
+@dataclass
+class Result:
+    name: str
+    ladder: Ladder
+    integrator: Integrator | None
+    thermopile: float
+    counts: Counts
+    noise: np.ndarray
+    k: float
+    quasi: dict
+    peak: np.ndarray
+    railed: np.ndarray
+    thermal: float
+    tone: float
+    free_peak: float
+    free_tone: float
+    means: np.ndarray
+    gain: np.ndarray
+    offset: np.ndarray
+    inl: np.ndarray
+    inl_mean: float
+    trace: Trace
+
+    @property
+    def noise_db(self):
+        return decibels(math.sqrt(np.mean(self.noise**2)))
+
+    @property
+    def noise_range(self):
+        return decibels(float(np.min(self.noise))), decibels(float(np.max(self.noise)))
+
+    @property
+    def railed_worst(self):
+        return float(np.max(self.railed))
+
+    @property
+    def quasi_gain(self):
+        """DC gain of the quasi-linear loop from input to bitstream mean."""
+        dc = loop_gain([0.0], self.ladder, self.integrator, self.k)[0].real
+        return dc / (1 + dc)
+
+    @property
+    def hand_peak(self):
+        """Design review R4's figure: thermopile tone amplitude times gm/(2 pi f C_int), then with the pole."""
+        integrator = self.integrator
+        amplitude = tone_amplitude(self.trace.junction) * SENSITIVITY
+        plain = amplitude * integrator.gm / (2 * math.pi * self.free_tone * integrator.c_int)
+        return plain, plain / math.hypot(1, integrator.pole / self.free_tone)
+
+
+def run_loop(name, ladder, integrator, thermopile, counts, p_ref=P_REF):
+    """Clamped runs over every seed and input, and unclamped runs at zero input for the peak the loop demands."""
+    seeds, inputs = counts.seeds, np.asarray(counts.inputs, float)
+    zero = np.nonzero(np.isclose(inputs, 0.0))[0]
+    if len(zero) == 0:
+        raise LoopError("the inputs must include zero, where K, the tone and the unclamped peak are read")
+    total = SETTLE + counts.periods
+    series = np.column_stack([series_noise(seed, total, thermopile, integrator) for seed in seeds])
+    runs = len(seeds) * len(inputs)
+    which = np.repeat(np.arange(len(seeds)), len(inputs))
+    levels = np.tile(inputs, len(seeds))
+    limit = integrator.clamp if integrator else math.inf
+    limits = np.full(runs, limit)
+    at_zero = np.arange(len(seeds)) * len(inputs) + zero[0]
+    free = at_zero
+    if math.isfinite(limit):
+        which = np.concatenate([which, np.arange(len(seeds))])
+        levels = np.concatenate([levels, np.zeros(len(seeds))])
+        limits = np.concatenate([limits, np.full(len(seeds), math.inf)])
+        free = np.arange(runs, runs + len(seeds))
+    trace = simulate(ladder, integrator, series, levels, which, limits if integrator else None,
+                     counts.periods, watch=free[0], p_ref=p_ref)
+
+    clamped = trace.bits[:, :runs]
+    noise = simulated_in_band(clamped, counts.segment)
+    means = windowed_mean(clamped).reshape(len(seeds), len(inputs))
+    fits = [linearity(inputs, row) for row in means]
+    k = float(np.mean(trace.k[at_zero]))
+    frequencies = np.arange(2, int(BAND * counts.segment / F_S) + 1) * F_S / counts.segment
+    return Result(
+        name=name, ladder=ladder, integrator=integrator, thermopile=thermopile, counts=counts,
+        noise=noise, k=k, quasi=in_band(ladder, integrator, k, thermopile, frequencies),
+        peak=trace.peak[:runs], railed=trace.railed[:runs], thermal=float(np.max(trace.thermal[:runs])),
+        tone=float(np.median(peak_tone(trace.bits[:, at_zero], counts.segment))),
+        free_peak=float(np.mean(trace.peak[free])), free_tone=float(peak_tone(trace.bits[:, free[0]], counts.segment)),
+        means=means, gain=np.array([fit[0] for fit in fits]), offset=np.array([fit[1] for fit in fits]),
+        inl=np.array([fit[2] for fit in fits]),
+        inl_mean=linearity(inputs, means.mean(axis=0))[2], trace=trace,
+    )
+
+
+def noiseless_linearity(ladder, integrator, inputs, periods):
+    """Gain and residual of one run per input without any noise, as the thesis's Figures 3-24 and 3-25."""
+    series = np.zeros((SETTLE + periods, 1))
+    trace = simulate(ladder, integrator, series, inputs, periods=periods)
+    gain, _, residual = linearity(inputs, windowed_mean(trace.bits))
+    return gain, residual
+
+
+def spec_gain(kit_name, directory=None):
+    """The specification's gain row (dB) from signoff/integrator_KIT.limits.toml."""
+    directory = Path(directory) if directory else DESIGNS.parent / "signoff"
+    path = directory / f"integrator_{kit_name}.limits.toml"
+    data = _read_toml(path, f"limits file for kit {kit_name}")
+    rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == "gain"]
+    if len(rows) != 1:
+        raise LoopError(f"{path}: no single gain row")
+    return _number(path, rows[0], "min")
+
+
+def describe_integrator(integrator):
+    clamp = "no clamp" if integrator.swing is None else (
+        f"swing {integrator.swing:g} Vpp less {integrator.ripple:.3f} Vpp of chopper ripple"
+        f" ({integrator.raw_offset * 1e3:g} mV raw offset), clamp +-{integrator.clamp:.3f} V")
+    text = (f"gm {integrator.gm * 1e6:g} uS, C_int {integrator.c_int * 1e12:g} pF, gain {integrator.gain_db:.1f} dB,"
+            f" pole {integrator.pole:.2f} Hz, {clamp}")
+    if integrator.white > 0:
+        text += (f", {integrator.white * 1e9:g} nV/rtHz with a {integrator.flicker_corner:g} Hz flicker corner,"
+                 f" {integrator.offset * 1e6:g} uV residual offset")
+    return text
+
+
+def _db(value):
+    return f"{decibels(value):.1f}"
+
+
+def _hz(value):
+    return "none below 5 kHz" if value is None else f"{value:.1f} Hz"
+
+
+def describe_run(result):
+    integrator = result.integrator
+    counts = result.counts
+    setting = "Table 3-2, 64 uV rms per period" if result.thermopile == TABLE_DENSITY else "4kTR of 168 kOhm"
+    low, high = result.noise_range
+    quasi = result.quasi
+    terms = ", ".join(f"{name} {_db(quasi[name])}" for name in ("quantization", "thermopile", "amplifier")
+                      if name in quasi)
+    lines = [
+        f"run {result.name}: thermopile {setting} ({math.sqrt(result.thermopile) * 1e9:.1f} nV/rtHz),"
+        f" ladder {result.ladder.name}, {len(counts.seeds)} seeds by {len(counts.inputs)} inputs"
+        f" from {min(counts.inputs):g} to {max(counts.inputs):g}, {counts.periods} periods each",
+        "  integrator: " + (describe_integrator(integrator) if integrator else "none (first-order loop)"),
+        f"  in-band noise (dB of full scale, {counts.low:g} to {BAND:g} Hz read as 0 to {BAND:g} Hz):"
+        f" simulated {result.noise_db:.1f}, {low:.1f} to {high:.1f} by run; quasi-linear {_db(quasi['total'])}"
+        f" ({terms})",
+    ]
+    tone = f"  K {result.k:.4g} 1/V at zero input, peak tone {result.tone:.1f} Hz"
+    if integrator:
+        plain, with_pole = result.hand_peak
+        lines += [
+            tone + f", quasi-linear loop -180 degrees at {_hz(loop_crossing(result.ladder, integrator))}",
+            f"  integrator output: peak {np.mean(result.peak):.3f} V ({np.min(result.peak):.3f} to"
+            f" {np.max(result.peak):.3f} by run), on the clamp {np.mean(result.railed):.1%} of periods"
+            f" ({np.min(result.railed):.1%} to {result.railed_worst:.1%} by run)",
+            f"  at zero input without the clamp: peak {result.free_peak:.3f} V at a {result.free_tone:.1f} Hz tone,"
+            f" hand figure {plain:.3f} V, {with_pole:.3f} V with the pole",
+        ]
+    else:
+        lines.append(tone)
+    if integrator and integrator.offset:
+        ntf = abs(ntf_electronic([0.0], result.ladder, integrator, result.k)[0])
+        lines.append(f"  {integrator.offset * 1e6:g} uV of residual offset through NTF_en(0) of {decibels(ntf):.1f} dB:"
+                     f" {integrator.offset * ntf:.2e} of full scale; the fits' offset {np.mean(result.offset):+.2e}")
+    lines += [
+        f"  thermal swing +-{result.thermal * 1e3:.1f} mK at the junction",
+        f"  linearity over +-{max(counts.inputs):g} of full scale: gain {np.mean(result.gain):.4f}"
+        f" ({np.min(result.gain):.4f} to {np.max(result.gain):.4f} by seed), quasi-linear {result.quasi_gain:.4f};"
+        f" residual after the fit {np.mean(result.inl):.2e} ({np.min(result.inl):.2e} to {np.max(result.inl):.2e}"
+        f" by seed), {result.inl_mean:.2e} on the mean of the seeds",
+    ]
+    return lines
+
+
+def verdict_lines(result):
+    """The requirement's verdict, quasi-linear and against the simulated total less the electronic terms."""
+    quasi = result.quasi
+    if "amplifier" not in quasi:
+        raise LoopError(f"run {result.name} has no amplifier noise to judge")
+    below = stays_below(quasi["amplifier"], quasi["quantization"])
+    lines = [f"  verdict: the amplifier's in-band noise ({_db(quasi['amplifier'])} dB)"
+             f" {'stays below' if below else 'does not stay below'} the quantization noise"
+             f" ({_db(quasi['quantization'])} dB), quasi-linear with the run's K"]
+    total = 10 ** (result.noise_db / 20)
+    rest = total**2 - quasi["thermopile"] ** 2 - quasi["amplifier"] ** 2
+    if rest <= 0:
+        lines.append("  verdict on the simulated total: undecided, because the total does not exceed the"
+                     " thermopile and amplifier terms")
+    else:
+        below = stays_below(quasi["amplifier"], math.sqrt(rest))
+        lines.append(f"  verdict on the simulated total: the amplifier's term"
+                     f" {'stays below' if below else 'does not stay below'} the rest of the simulated noise"
+                     f" ({_db(math.sqrt(rest))} dB, quantization and clamp)")
+    return lines
+
+
+def ladder_lines(ladder, variants):
+    lines = [f"thermal ladder: {GEOMETRY['sections']} sections of {GEOMETRY['chip'] / 2 / GEOMETRY['sections'] * 1e3:g} mm,"
+             f" junction {ladder.junction}, DC {ladder.dc:.3g} K/W, so NTF_en(0) at {P_REF * 1e3:g} mW is"
+             f" {decibels(1 / (SENSITIVITY * ladder.dc * P_REF)):.1f} dB (thesis 57 dB, which implies about"
+             f" {1 / (SENSITIVITY * eq.gain_from_db(57.0) * P_REF):.1f} K/W)"]
+    for variant in variants:
+        def response(frequencies, variant=variant):
+            return thermal_response(variant, frequencies)
+        lines.append(f"  {variant.name:14s} -180 degrees at {_hz(phase_crossing(response, -180))} (thesis about 100 Hz),"
+                     f" -90 degrees at {_hz(phase_crossing(response, -90))}, DC {variant.dc:.3g} K/W,"
+                     f" junction {variant.junction}")
+    return lines
+
+
+THESIS_FIGURES = {
+    "reproduction": "second-order tone about 20 Hz (3.4.1), SNR 82 dB in 0 to 1 Hz (3.4.6), 14 bits over 80 %"
+                    " without noise (3.4.2), thermal swing +-40 mK (3.4.3)",
+    "first-order": "NTF peak near 100 Hz (3.3.1), SNR 67 dB (3.5), 9 bits over half the range after a gain"
+                   " correction, without noise (3.4.2), thermal swing +-6 mK (3.4.3)",
+}
+
+
+def named_runs(integrator, counts, ladder=None):
+    ladder = ladder or thermal_ladder()
     return {
-        "ladder": ladder, "first": first, "second": second, "k_first": k_first, "k_second": k_second,
-        "tone": tone, "tone_first": peak_tone(first["bits"], segment),
-        "noise": in_band(ladder, integrator, k_second),
-        "noise_first": in_band(ladder, None, k_first),
-        "simulated": simulated_in_band(second["bits"], segment),
-        "simulated_first": simulated_in_band(first["bits"], segment),
+        "reproduction": run_loop("reproduction", ladder, THESIS_INTEGRATOR, TABLE_DENSITY, counts),
+        "first-order": run_loop("first-order", ladder, None, TABLE_DENSITY, counts),
+        "verdict": run_loop("verdict", ladder, integrator, TABLE_DENSITY, counts),
+        "design": run_loop("design", ladder, integrator, KTR_DENSITY, counts),
     }
 
 
-def report(kit, integrator, out):
+def report(kit, integrator, gain_target, study, out):
     ladder = thermal_ladder()
-    response = lambda frequencies: thermal_response(ladder, frequencies)  # noqa: E731
-    minus_90 = phase_crossing(response, -90)
-    minus_180 = phase_crossing(response, -180)
-    result = run(kit, integrator)
-    unclamped = simulate(ladder, integrator, 2**17, 1, clamp=False)
-    tone = result["tone"]
-    free_tone = peak_tone(unclamped["bits"], 2**16)
-    thermopile_tone = tone_amplitude(unclamped["thermopile"])
-    hand = thermopile_tone * integrator.gm / (2 * math.pi * free_tone * integrator.c_int)
-    with_pole = hand / math.hypot(1, integrator.pole / free_tone)
-    output = result["second"]["output"]
-    limit = integrator.swing / 2
-    railed = float(np.mean(np.abs(output) >= limit * (1 - 1e-9)))
-    ntf_dc = abs(ntf_electronic([1e-6], ladder, integrator, result["k_second"])[0])
-    noise = result["noise"]
-
-    lines = [
-        f"{kit.name}: integrator figures from {integrator.source}",
-        f"thermal ladder: {ladder.sections} sections of {ladder.resistance:.4g} K/W and {ladder.capacitance * 1e3:.4g} mJ/K,"
-        f" junction at node {ladder.output}, DC {abs(thermal_response(ladder, [1e-6])[0]):.3g} K/W",
-        f"ladder -180 degrees at {minus_180:.1f} Hz (thesis first-order peak about 100 Hz)",
-        f"ladder -90 degrees at {minus_90:.1f} Hz (thesis second-order tone about 20 Hz)",
-        f"integrator: gm {integrator.gm * 1e6:g} uS, C_int {integrator.c_int * 1e12:g} pF, gain {integrator.gain_db:g} dB,"
-        f" pole {integrator.pole:.2f} Hz, clamp +-{limit:g} V",
-        f"K: first-order {result['k_first']:.4g} 1/V, second-order {result['k_second']:.4g} 1/V",
-        f"peak tone: first-order {result['tone_first']:.1f} Hz, second-order {tone:.2f} Hz",
-        "in-band noise, 0.01 to 1 Hz, at the output (dB of full scale, quasi-linear):",
-    ]
-    for name in ("quantization", "thermopile", "amplifier"):
-        lines.append(f"  {name:13s} {decibels(noise[name]):7.1f} dB   (first-order loop: "
-                     + (f"{decibels(result['noise_first'][name]):.1f} dB)" if name in result["noise_first"] else "none)"))
-    lines.append(f"  simulated total {decibels(result['simulated']):7.1f} dB (first-order loop {decibels(result['simulated_first']):.1f} dB)")
-    below = noise["amplifier"] < noise["quantization"]
-    lines.append(f"amplifier noise {'stays below' if below else 'does not stay below'} the quantization noise"
-                 f" ({decibels(noise['amplifier'] / noise['quantization']):+.1f} dB)")
-    lines += [
-        f"integrator peak output: {np.max(np.abs(unclamped['output'])):.3g} V without the clamp"
-        f" (hand: thermopile tone {thermopile_tone * 1e3:.3g} mV at {free_tone:.1f} Hz x gm/(2 pi f C_int) = {hand:.3g} V,"
-        f" {with_pole:.3g} V with the pole),"
-        f" swing +-{limit:g} V, on the clamp {railed:.0%} of periods",
-        f"NTF_en(0) {decibels(ntf_dc):.1f} dB, so {integrator.offset * 1e6:g} uV of residual offset gives a DC error of"
-        f" {integrator.offset * ntf_dc:.3g} of full scale ({integrator.offset * ntf_dc * 2**14 / 2:.1f} LSB at 14 bits)",
-    ]
+    lines = [f"{kit.name}: integrator figures from {integrator.source} (designs/integrator_{kit.name}.toml),"
+             f" gain target {gain_target:g} dB"]
+    lines += ladder_lines(ladder, ladder_variants())
+    runs = named_runs(integrator, study.counts, ladder)
+    for name, result in runs.items():
+        lines += describe_run(result)
+        if name in THESIS_FIGURES:
+            gain, residual = noiseless_linearity(ladder, result.integrator, study.counts.inputs, study.counts.periods)
+            lines.append(f"  without noise: gain {gain:.4f}, residual after the fit {residual:.2e}")
+            lines.append(f"  thesis: {THESIS_FIGURES[name]}")
+        if name in ("verdict", "design"):
+            lines += verdict_lines(result)
     folder = Path(out) / kit.name / "loop"
-    paths = plots(folder, ladder, integrator, result, minus_90, minus_180)
-    lines += [f"plot {path}" for path in paths]
+    lines += [f"plot {path}" for path in plots(folder, ladder, runs)]
     return lines
 
 
@@ -430,7 +895,7 @@ def _save(figure, path):
     return path
 
 
-def plots(folder, ladder, integrator, result, minus_90, minus_180):
+def plots(folder, ladder, runs):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -439,100 +904,172 @@ def plots(folder, ladder, integrator, result, minus_90, minus_180):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
 
-    frequencies = np.logspace(-1, 3.5, 600)
-    response = thermal_response(ladder, frequencies)
+    frequencies = np.logspace(-1, 3.5, 400)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
-    top.loglog(frequencies, np.abs(response))
+    for variant in ladder_variants():
+        response = thermal_response(variant, frequencies)
+        top.loglog(frequencies, np.abs(response), label=variant.name)
+        bottom.semilogx(frequencies, np.degrees(np.unwrap(np.angle(response))), label=variant.name)
+    bottom.axhline(-180, color="grey", linestyle=":")
+    bottom.axvline(100, color="grey", linestyle=":")
     top.set_ylabel("|H_th| (K/W)")
-    bottom.semilogx(frequencies, np.degrees(np.unwrap(np.angle(response))))
-    for frequency, degrees in ((minus_90, -90), (minus_180, -180)):
-        bottom.axvline(frequency, color="grey", linestyle=":")
-        bottom.annotate(f"{degrees} deg at {frequency:.1f} Hz", (frequency, degrees), fontsize=8)
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylabel("phase (degrees)")
+    top.legend(fontsize=8)
     written.append(_save(figure, folder / "thermal_ladder.png"))
 
-    figure, axes = plt.subplots(1, 2, figsize=(12, 4.5), sharey=True)
-    frequencies = np.logspace(-1, math.log10(F_S / 2), 800)
-    for axis, electrical, run_key, k_key, title in (
-            (axes[0], None, "first", "k_first", "first-order loop"),
-            (axes[1], integrator, "second", "k_second", "second-order loop")):
-        k = result[k_key]
-        simulated_f, simulated_d = spectrum(result[run_key]["bits"], 2**14)
-        axis.semilogx(simulated_f[1:], 10 * np.log10(simulated_d[1:]), color="lightgrey", label="nonlinear run")
-        quantization = 2 * quantization_noise_density() * np.abs(ntf_quantization(frequencies, ladder, electrical, k)) ** 2
-        electronic = np.abs(ntf_electronic(frequencies, ladder, electrical, k)) ** 2
-        thermopile = 2 * THERMOPILE_NOISE**2 / F_S * electronic
+    figure, axes = plt.subplots(1, len(runs), figsize=(5 * len(runs), 4.5), sharey=True)
+    frequencies = np.logspace(-1, math.log10(F_S / 2), 500)
+    for axis, result in zip(axes, runs.values()):
+        zero = list(np.isclose(result.counts.inputs, 0.0)).index(True)
+        simulated_f, simulated_d = spectrum(result.trace.bits[:, zero].astype(float), 2**14)
+        axis.semilogx(simulated_f[1:], 10 * np.log10(simulated_d[1:]), color="lightgrey",
+                      label="nonlinear run, zero input")
+        electronic = np.abs(ntf_electronic(frequencies, ladder, result.integrator, result.k)) ** 2
+        quantization = 2 * quantization_noise_density() * np.abs(
+            ntf_quantization(frequencies, ladder, result.integrator, result.k)) ** 2
         axis.semilogx(frequencies, 10 * np.log10(quantization), label="quantization (quasi-linear)")
-        axis.semilogx(frequencies, 10 * np.log10(thermopile), label="thermopile (quasi-linear)")
-        if electrical:
-            amplifier = amplifier_density(electrical, frequencies) * electronic
+        axis.semilogx(frequencies, 10 * np.log10(result.thermopile * electronic), label="thermopile (quasi-linear)")
+        if result.integrator and result.integrator.white > 0:
+            amplifier = amplifier_density(result.integrator, frequencies) * electronic
             axis.semilogx(frequencies, 10 * np.log10(amplifier), label="amplifier (quasi-linear)")
         axis.axvline(BAND, color="grey", linestyle=":")
-        axis.set_title(title)
+        axis.set_title(result.name)
         axis.set_xlabel("frequency (Hz)")
-        axis.legend(fontsize=8)
+        axis.legend(fontsize=7)
     axes[0].set_ylabel("output density (dB of full scale squared per Hz)")
     written.append(_save(figure, folder / "output_spectrum.png"))
 
     figure, axis = plt.subplots(figsize=(8, 3.5))
-    count = int(4 * F_S / max(result["tone"], 1.0))
-    times = np.arange(count) / F_S * 1e3
-    axis.plot(times, result["second"]["output"][:count])
-    axis.axhline(integrator.swing / 2, color="grey", linestyle=":")
-    axis.axhline(-integrator.swing / 2, color="grey", linestyle=":")
+    for name in ("verdict", "design"):
+        result = runs[name]
+        count = min(len(result.trace.output), int(4 * F_S / max(result.free_tone, 1.0)))
+        axis.plot(np.arange(count) / F_S * 1e3, result.trace.output[:count], label=name)
+    limit = runs["design"].integrator.clamp
+    axis.axhline(limit, color="grey", linestyle=":")
+    axis.axhline(-limit, color="grey", linestyle=":")
     axis.set_xlabel("time (ms)")
-    axis.set_ylabel("integrator output (V)")
+    axis.set_ylabel("integrator output without the clamp (V)")
+    axis.legend(fontsize=8)
     written.append(_save(figure, folder / "integrator_output.png"))
     return written
 
 
 # study
 
-STUDY = {
-    "sky130": {"gm": 50e-6, "c_int_pf": (40.0, 70.0, 100.0)},
-    "sg13g2": {"gm": 80e-6, "c_int_pf": (30.0, 55.0, 75.0)},
-}
-STUDY_GAINS = (70.0, 73.0, 76.0, 82.0, 88.0)
-STUDY_CLAMP = 0.8
-STUDY_PERIODS = 2**17
-STUDY_SEGMENT = 2**16
-STUDY_ALPHA = 0.8
-
-
-def study_point(ladder, integrator, seed=3):
-    clamped = simulate(ladder, integrator, STUDY_PERIODS, seed)
-    free = simulate(ladder, integrator, STUDY_PERIODS, seed, clamp=False)
-    loaded = simulate(ladder, integrator, STUDY_PERIODS, seed, alpha=STUDY_ALPHA)
-    return {
-        "noise": simulated_in_band(clamped["bits"], STUDY_SEGMENT),
-        "noise_free": simulated_in_band(free["bits"], STUDY_SEGMENT),
-        "peak_free": float(np.max(np.abs(free["output"]))),
-        "tone": peak_tone(clamped["bits"], STUDY_SEGMENT),
-        "mean_error": float(np.mean(loaded["bits"]) - STUDY_ALPHA),
-        "tone_loaded": peak_tone(loaded["bits"], STUDY_SEGMENT),
-        "quantization": in_band(ladder, integrator, effective_gain(clamped["quantizer"]))["quantization"],
-    }
-
-
-def study(kit, integrator):
-    if kit.name not in STUDY:
-        raise LoopError(f"no study range for kit {kit.name}")
-    ladder = thermal_ladder()
-    plan = STUDY[kit.name]
-    lines = [f"{kit.name}: gm {plan['gm'] * 1e6:g} uS, clamp {STUDY_CLAMP:g} V p-p, {STUDY_PERIODS} periods per run,"
-             f" in-band noise from the bitstream (dB of full scale), DC input {STUDY_ALPHA:g} for the mean error"]
-    lines.append(f"{'C_int':>6s} {'gain':>5s} {'pole':>6s} {'tone':>6s} {'noise':>7s} {'free':>7s} {'clamp':>6s}"
-                 f" {'qn ql':>7s} {'peak free':>9s} {'mean err':>9s} {'tone a':>6s}")
+def study_rows(integrator, study, ladder=None):
+    """Design runs (4kTR) over every capacitance and gain of the study, at the integrator's swing and clamp."""
+    ladder = ladder or thermal_ladder()
     rows = []
-    for c_int_pf in plan["c_int_pf"]:
-        for gain_db in STUDY_GAINS:
-            point = replace(integrator, gm=plan["gm"], c_int=c_int_pf * 1e-12, gain_db=gain_db, swing=STUDY_CLAMP)
-            result = study_point(ladder, point)
-            cost = decibels(result["noise"]) - decibels(result["noise_free"])
-            rows.append((c_int_pf, gain_db, result))
-            lines.append(f"{c_int_pf:5.0f}p {gain_db:5.0f} {point.pole:6.2f} {result['tone']:6.2f}"
-                         f" {decibels(result['noise']):7.1f} {decibels(result['noise_free']):7.1f} {cost:+6.1f}"
-                         f" {decibels(result['quantization']):7.1f} {result['peak_free']:9.3f}"
-                         f" {result['mean_error']:+9.5f} {result['tone_loaded']:6.2f}")
-    return lines, rows
+    for c_int_pf in study.c_int_pf:
+        for gain_db in study.gain_db:
+            point = replace(integrator, c_int=c_int_pf * 1e-12, gain_db=gain_db)
+            rows.append((c_int_pf, gain_db, run_loop("design", ladder, point, KTR_DENSITY, study.counts)))
+    return rows
+
+
+def electronic_floor(result):
+    return math.sqrt(result.quasi["thermopile"] ** 2 + result.quasi.get("amplifier", 0.0) ** 2)
+
+
+def misses(result, study):
+    """Which of the study's criteria a design run misses, as a list of short reasons."""
+    found = []
+    if result.railed_worst > study.clamp_share:
+        found.append(f"clamped {result.railed_worst:.1%}")
+    if np.max(result.inl) > study.inl:
+        found.append(f"residual {np.max(result.inl):.1e}")
+    excess = result.noise_db - decibels(electronic_floor(result))
+    if excess > study.noise_margin_db:
+        found.append(f"noise {excess:+.1f} dB")
+    return found
+
+
+def choose(rows, study, row_db):
+    """C_int and gain target from the study's rows.
+
+    C_int is the largest studied capacitance that fits. The gain target is the lowest studied gain
+    from which every studied gain up to the highest meets the criteria, because the sizer's gain
+    is a floor and may come out far above it. Where no gain does, it is the lowest studied gain
+    with the margin over the specification's row, and met is False.
+    """
+    fitting = sorted({c_int for c_int, _, _ in rows if c_int <= study.fitting_pf * (1 + 1e-9)})
+    if not fitting:
+        raise LoopError(f"no studied capacitance fits the {study.fitting_pf:g} pF that the area leaves")
+    c_int = fitting[-1]
+    ordered = sorted(((gain, result) for capacitance, gain, result in rows if capacitance == c_int),
+                     key=lambda item: item[0])
+    target = None
+    for gain, result in reversed(ordered):
+        if misses(result, study):
+            break
+        target = gain
+    if target is not None:
+        return c_int, target, True
+    allowed = [gain for gain, _ in ordered if gain >= row_db + study.gain_margin_db - 1e-9]
+    if not allowed:
+        raise LoopError(f"no studied gain keeps {study.gain_margin_db:g} dB over the {row_db:g} dB row")
+    return c_int, allowed[0], False
+
+
+def sensitivity_rows(integrator, study):
+    """The chosen point again on the other ladders and without the chopper ripple."""
+    cases = [(variant.name, variant, integrator) for variant in ladder_variants() if variant.name != "1 mm"]
+    cases.append(("no raw offset", thermal_ladder(), replace(integrator, raw_offset=0.0)))
+    return [(name, run_loop("design", ladder, point, KTR_DENSITY, study.counts)) for name, ladder, point in cases]
+
+
+def _row(label, result, study):
+    point = result.integrator
+    low, high = result.noise_range
+    quasi = result.quasi
+    return (f"{label:>14s} {point.pole:6.2f} {point.clamp:6.3f} {result.tone:5.1f} {result.noise_db:6.1f}"
+            f" {low:6.1f} {high:6.1f} {_db(quasi['total']):>6s} {_db(quasi['quantization']):>6s}"
+            f" {_db(quasi['amplifier']):>6s} {_db(electronic_floor(result)):>6s} {result.free_peak:5.2f}"
+            f" {np.mean(result.railed):6.1%}"
+            f" {result.railed_worst:6.1%} {np.max(result.inl):8.1e} {np.mean(result.gain):6.3f}"
+            f"  {', '.join(misses(result, study)) or 'none'}")
+
+
+HEADER = (f"{'point':>14s} {'pole':>6s} {'clamp':>6s} {'tone':>5s} {'noise':>6s} {'low':>6s} {'high':>6s}"
+          f" {'ql':>6s} {'ql qn':>6s} {'ql amp':>6s} {'floor':>6s} {'free':>5s} {'railed':>6s} {'worst':>6s}"
+          f" {'residual':>8s}"
+          f" {'gain':>6s}  misses")
+
+
+def study_lines(kit, integrator, gain_target, study):
+    row_db = spec_gain(kit.name)
+    rows = study_rows(integrator, study)
+    counts = study.counts
+    lines = [
+        f"{kit.name} study in the design setting (4kTR of 168 kOhm), gm {integrator.gm * 1e6:g} uS,"
+        f" swing {integrator.swing:g} Vpp less the ripple of {integrator.raw_offset * 1e3:g} mV raw offset,"
+        f" figures from {integrator.source}; {len(counts.seeds)} seeds by {len(counts.inputs)} inputs,"
+        f" {counts.periods} periods each",
+        f"criteria: on the clamp at most {study.clamp_share:.1%} of periods in every run, residual after the fit"
+        f" at most {study.inl:.1e} of full scale for every seed, simulated in-band noise at most"
+        f" {study.noise_margin_db:g} dB over the quasi-linear thermopile and amplifier floor",
+        "noise (the mean of the runs), low, high, quasi-linear total (ql), quantization (ql qn), amplifier (ql amp)"
+        " and thermopile and amplifier together (floor) in dB of full scale; clamp and the free peak at zero input"
+        " in V; railed and worst are the mean and the worst run's share of periods on the clamp",
+        HEADER,
+    ]
+    lines += [_row(f"{c_int_pf:g} pF {gain_db:g} dB", result, study) for c_int_pf, gain_db, result in rows]
+    c_int, target, met = choose(rows, study, row_db)
+    if met:
+        lines.append(f"choice: C_int {c_int:g} pF, the largest that fits, and a gain target of {target:g} dB,"
+                     f" from which every studied gain up to {max(study.gain_db):g} dB meets the criteria")
+    else:
+        lines.append(f"choice: C_int {c_int:g} pF, the largest that fits; no studied gain from {min(study.gain_db):g}"
+                     f" to {max(study.gain_db):g} dB keeps the loop within the criteria, so the gain target is"
+                     f" {target:g} dB, the lowest studied gain with {study.gain_margin_db:g} dB over the"
+                     f" {row_db:g} dB row")
+    chosen = replace(integrator, c_int=c_int * 1e-12, gain_db=target)
+    lines.append("the chosen point on the other ladders and without the chopper ripple:")
+    lines.append(HEADER)
+    lines += [_row(name, result, study) for name, result in sensitivity_rows(chosen, study)]
+    held = (integrator.c_int * 1e12, gain_target)
+    agree = math.isclose(held[0], c_int) and math.isclose(held[1], target)
+    lines.append(f"designs/integrator_{kit.name}.toml holds C_int {held[0]:g} pF and a gain target of {held[1]:g} dB,"
+                 f" which {'agrees with' if agree else 'differs from'} the choice")
+    return lines, rows, (c_int, target, met)

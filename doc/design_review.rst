@@ -6,7 +6,9 @@ The first table holds the findings of the design review of the first plan,
 from *A Low-Power Thermal Wind Sensor in CMOS Technology* before any circuit
 of the design was simulated, so every figure in the table is an estimate that
 the named test or run must confirm. Step numbers refer to the Order of work
-section of *alosizer architecture*.
+section of *alosizer architecture*. The second table holds a case found after
+the first cells were drawn, and the last one the findings of the review of the
+changed plan.
 
 First review
 ------------
@@ -84,8 +86,11 @@ First review
      - ``alosizer loop`` at 25 mW with the sized figures, which prints the
        integrator's peak output next to the measured swing, compared once
        with a hand calculation of the tone amplitude times gm/(2 pi f C_int). The
-       model is to be built in step 3 and first run with sized figures after
-       step 4, not built yet.
+       model runs the plan's budget figures (``alosizer loop --kit KIT
+       --study``, *Thermal sigma-delta loop model*): no studied gain keeps the
+       loop off the clamp, C_int is 50 pF on SKY130 and 59 pF on SG13G2, and
+       the gain target is 73 dB. The run with the signed-off integrator's
+       figures is not made yet.
    * - R5
      - The offset servo measured its own transient
      - high
@@ -215,3 +220,90 @@ Second review
        ``quantizer_sky130:spec:decision``,
        ``quantizer_sg13g2:spec:decision`` and
        ``integrator_sg13g2:spec:swing``.
+
+Review of the changed plan
+--------------------------
+
+After the first cells were drawn, the plan moved the SKY130 integrating MIM
+beside the devices, offered to divide the integrating current among N
+cascodes, and gave the loop model a setting with the thermopile's own 4kTR
+noise. The changed plan was reviewed against the requirements. Findings S1 to
+S3 took the current division out of the plan, so the loop study of the
+*Thermal sigma-delta loop model* manual does not study it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 28 26 20
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+   * - S1
+     - A current divider after the output chopper is not chopped
+     - critical
+     - The folded current (1.25 uA on SKY130) passes through the N-way
+       split in both chopper phases, so a share error e between the two
+       sides gives e times 1.25 uA over gm_in / N at the input, 25 uV for
+       each 0.1 % of share mismatch. With N = 2 and units of 100 um2 the
+       3 sigma offset is about 400 uV, and units of 1000 um2 still leave
+       about 126 uV, against the 10 uV limit.
+     - The integrating current is not divided. The tension between gm and
+       C_int is left to the loop model's design run, which chooses C_int
+       and the gain target.
+     - None to build. The Chopped integrator section of *alosizer
+       architecture* holds the decision.
+   * - S2
+     - The split takes away the cascode's output resistance
+     - critical
+     - The N - 1 units that dump current hold the shared source node near
+       1/((N - 1) gm_c), so for N = 2 the gain falls to 54 to 64 dB on
+       SKY130 and to about 45 dB on SG13G2, under the 70 dB limit, and the
+       integrator's pole rises to about 150 Hz.
+     - As S1.
+     - As S1.
+   * - S3
+     - The split's partition noise was left out
+     - high
+     - With the partition noise and the load noise referred through N
+       squared, SKY130 reaches 41.6 nV/rtHz at N = 3 and 45.4 nV/rtHz at
+       N = 4, over the 40 nV/rtHz limit, where the plan's equation gave
+       36.8 and 38.7 nV/rtHz.
+     - As S1.
+     - As S1.
+   * - S4
+     - The integrating capacitor did not fit the area
+     - medium
+     - Nine SG13G2 units of 75 um (75 pF) take about 52500 um2 with their
+       spacing and Metal5 enclosure, over the 50000 um2 limit before the
+       clock row is placed. On SKY130, 36000 um2 of MIM beside 14000 um2 of
+       devices puts the block exactly at the limit, where the plan's target
+       is 45000 um2.
+     - C_int is what the 45000 um2 target leaves: about 50 pF beside the
+       devices on SKY130 (31000 um2 at the array's 1.6 fF/um2) and seven
+       units, about 59 pF, over the loads and sinks on SG13G2. The sizing
+       report states the area split of each kit.
+     - The loop study runs at 50 pF and 59 pF and chooses them
+       (``python3 -m alosizer loop --kit KIT --study``). The area row with
+       a case of a C_int 10 % over what fits belongs to the integrator
+       layout, not built yet.
+   * - S5
+     - The requirement's loop verdict had no run to carry it
+     - medium
+     - The Table 3-2 noise was kept only to reproduce the thesis, and the
+       choices moved to the 4kTR setting, so the requirement's statement
+       that the sized amplifier's noise stays below quantization noise in
+       the thesis's setup belonged to neither run. The quantizer's
+       effective gain differs between the two settings.
+     - Three named runs: reproduction (the thesis's integrator, Table 3-2
+       noise), verdict (the sized integrator, Table 3-2 noise) and design
+       (the sized integrator, 4kTR only). The verdict is given in both
+       settings, quasi-linear with each run's own K and against the
+       simulated total.
+     - The runs of ``python3 -m alosizer loop --kit KIT``, and the tests
+       of ``tests/test_loop.py`` on the thermopile's in-band term in both
+       settings and on the verdict, which flips when the amplifier's
+       density is raised 100 times.
+
