@@ -227,9 +227,10 @@ Review of the changed plan
 After the first cells were drawn, the plan moved the SKY130 integrating MIM
 beside the devices, offered to divide the integrating current among N
 cascodes, and gave the loop model a setting with the thermopile's own 4kTR
-noise. The changed plan was reviewed against the requirements. Findings S1 to
-S3 took the current division out of the plan, so the loop study of the
-*Thermal sigma-delta loop model* manual does not study it.
+noise. The findings below were worked on the changed plan against the
+requirements. Findings S1 to S3 took the current division out of the plan, so
+the loop study of the *Thermal sigma-delta loop model* manual does not study
+it.
 
 .. list-table::
    :header-rows: 1

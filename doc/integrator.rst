@@ -111,6 +111,7 @@ The rows on the schematic (``make measured``, the run recorded in that file):
      - 24.6
      - 24.7
 
-The stretch rows were read by ``signoff run signoff/integrator_sky130.toml`` on the first sized design,
-before the common-mode pairs were degenerated: 4 of 40 mismatch samples fell under 80 dB of CMRR (74.8 dB at
-worst) and 8 of 40 under 80 dB of PSRR (72.9 dB at worst). They are printed by every signoff run.
+The stretch rows, over 40 mismatch samples at the typical corner in one chopper phase, were read by
+``signoff run signoff/integrator_sky130.toml`` in a ``.ci/run`` on a clean clone of this design: 3 of 40
+samples fall under 80 dB of CMRR (75.6 dB at worst) and 13 of 40 under 80 dB of PSRR (69.3 dB at worst).
+They gate nothing and are printed by every signoff run.
