@@ -148,8 +148,11 @@ pass the density it wants. The ideal plateau of weak inversion near the gm/ID pe
 Finger width
 ------------
 
-The sizer draws analog devices in fingers of the table's width, 10 um on both kits. The sizer reads it as
-``settings(kit)["width"]``, and a table carries it as ``Table.width``. The SKY130 models are binned in
+The sizer draws analog devices in fingers of one of two widths, each with its own tables: 10 um
+(``settings(kit)["width"]``, tables in ``build/KIT/lut/``) for every device at least half that wide, and
+1 um (``narrow_width``, tables in ``build/narrow/KIT/lut/`` from ``alosizer characterise --narrow``) for
+the narrower ones, such as the mirror units and the bias diodes of the integrator. A table carries its
+width as ``Table.width``. The SKY130 models are binned in
 width, and a finger of 7 um or more shares the bin of the 10 um table. SG13G2's PSP models scale with
 width continuously. The figures below compare a single finger with a 10 um device in the same run, at
 L = 0.15 (SKY130) or 0.13 (SG13G2), 0.5, 1, 2, 4 and 8 um, at the four VGS where the 10 um device has
@@ -229,7 +232,10 @@ A narrow finger keeps its gm/ID at a given current density within 7 %, but its t
 current at a given VGS does not follow the table. A sizer that sets each device's current and takes its
 width from the table's ID/W is therefore off by under 7 % in gm even for a 2 um finger, while a bias
 voltage read from the table for a narrow finger is not to be trusted. Switches need no gm/ID, and their
-on-resistance from the table is within 7 % on SKY130 and 11 % on SG13G2 at 2 um.
+on-resistance from the table is within 7 % on SKY130 and 11 % on SG13G2 at 2 um. The narrow tables exist for that reason: a
+diode-connected nfet of 0.445 um by 8 um at 1.5 uA sat at 1.074 V in ngspice against 1.008 V read from the
+10 um table (tt, 27 C), and the integrator's gain predicted from such diodes was 6.7 dB over the simulated
+one (``doc/integrator.rst``).
 
 Mismatch
 --------
