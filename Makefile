@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 JOBS ?= 2
 CELLS := input_pair chopper mim_cint
 BLOCK := chopper_integrator
-DESIGNS := $(wildcard designs/*.toml) $(wildcard views/$(KIT)/*.measured.toml)
+DESIGNS := $(wildcard designs/*.toml) $(wildcard views/$(KIT)/*.toml)
 SOURCES := $(shell find alosizer -name '*.py' -o -name '*.toml')
 CONFIGS := signoff/integrator_sky130.toml
 
@@ -42,10 +42,13 @@ views: all
 	mkdir -p views/$(KIT)
 	for cell in $(CELLS) $(BLOCK); do cp build/$(KIT)/$$cell/$$cell.sch views/$(KIT)/$$cell.sch; done
 	cp build/$(KIT)/$(BLOCK)/$(BLOCK).md views/$(KIT)/$(BLOCK).md
+	cp build/$(KIT)/$(BLOCK)/$(BLOCK).png views/$(KIT)/$(BLOCK).png
 
-# the block's rows on its schematic at every corner, for the sizing report; rebuild and refresh views after it
+# the block's rows on its schematic and after extraction at every corner, for the sizing report;
+# rebuild and refresh views after it
 measured: all
 	$(PYTHON) -m alosizer measured --kit $(KIT)
+	$(PYTHON) -m alosizer measured --kit $(KIT) --extracted
 
 pytest: $(READY)
 	$(PYTHON) -m pytest -q tests

@@ -158,7 +158,8 @@ def measured_command(arguments):
     from .characterise import corners
 
     kit = load_kit(arguments.kit)
-    target, values = measured.measure(kit.name, [corner["name"] for corner in corners(kit)])
+    target, values = measured.measure(kit.name, [corner["name"] for corner in corners(kit)],
+                                      extracted=arguments.extracted)
     for row, by_corner in values.items():
         print(f"{row}: " + ", ".join(f"{corner} {value:.4g}" for corner, value in by_corner.items()))
     print(f"wrote {target}")
@@ -193,6 +194,7 @@ def main(argv=None):
     command.set_defaults(run=loop_command)
     command = commands.add_parser("measured", help="the integrator's rows on its schematic at every corner, by signoff sim")
     command.add_argument("--kit", required=True)
+    command.add_argument("--extracted", action="store_true", help="on the extracted netlist instead")
     command.set_defaults(run=measured_command)
     arguments = parser.parse_args(argv)
     try:

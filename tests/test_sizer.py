@@ -206,3 +206,15 @@ def test_prediction_against_the_schematic(sized, bench, key, tolerance, relative
         assert simulated == pytest.approx(predicted, rel=tolerance), (predicted, simulated)
     else:
         assert simulated == pytest.approx(predicted, abs=tolerance), (predicted, simulated)
+
+
+def test_wiring_sums_the_pieces_of_a_net():
+    found = measured.wiring(CASES / "extracted" / "rc_pieces.spice", ["ap", "an"])
+    # ap and its piece ap__t1: 1.0e-16 + 0.5e-16 to vss and 2e-17 to ph1; the 9e-17 inside the net is left out
+    assert found["ap"] == pytest.approx(1.7e-16, rel=1e-9)
+    assert found["an"] == pytest.approx(1.7e-16, rel=1e-9)
+
+
+def test_wiring_of_a_missing_net_fails():
+    with pytest.raises(measured.MeasuredError, match="no net outp"):
+        measured.wiring(CASES / "extracted" / "rc_pieces.spice", ["outp"])

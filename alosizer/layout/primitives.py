@@ -109,9 +109,9 @@ def mos_row(canvas, kind, w, l, gates, regions, x0, y0, sd_tracks, gate_tracks,
 
     gates are (net, tag) per active finger, regions the nets of the diffusions between and around
     them. A dummy's gate is on the rail and both its diffusions are on the net of the row's end, so
-    no current flows through it. Source and drain straps go up to sd_tracks[net] (a y) on the first
-    metal, gate straps down to gate_tracks[net]; a dummy gate's strap is left to tie(). flip mirrors
-    the row so that gates are contacted on top.
+    no current flows through it. Source and drain straps go up to sd_tracks[net] (a y, or a function
+    of the strap's x giving one) on the first metal, gate straps down to gate_tracks[net]; a dummy
+    gate's strap is left to tie(). flip mirrors the row so that gates are contacted on top.
     """
     kit = canvas.kit
     if len(regions) != len(gates) + 1:
@@ -167,11 +167,14 @@ def mos_row(canvas, kind, w, l, gates, regions, x0, y0, sd_tracks, gate_tracks,
                 half = strip_width(kit, level) / 2
                 box(level.metal, centre - half, inset - level.end_enclosure,
                     centre + half, w - inset + level.end_enclosure)
-        target = sd_tracks[net]
+        target = _at(sd_tracks[net], x0 + centre)
         start = ty(inset - first_metal.end_enclosure)
         if (target - start) * (-1 if flip else 1) <= 0:
             raise ValueError(f"track of {net} lies inside the row")
-        strap(x0 + centre, start, target + (-reach if flip else reach))
+        # a track over the diffusion still needs the strap over every contact of the column
+        landing = target + (-reach if flip else reach)
+        cover = ty(w - inset + first_metal.end_enclosure)
+        strap(x0 + centre, start, min(landing, cover) if flip else max(landing, cover))
         track_via(canvas, x0 + centre, target)
         row.vias.setdefault(net, []).append((x0 + centre, target))
 
@@ -202,7 +205,7 @@ def mos_row(canvas, kind, w, l, gates, regions, x0, y0, sd_tracks, gate_tracks,
             strap(x0 + centre, lower, upper)
             row.ties.append((net, x0 + centre, lower))
         else:
-            target = gate_tracks[net]
+            target = _at(gate_tracks[net], x0 + centre)
             strap(x0 + centre, target + (reach if flip else -reach), upper)
             track_via(canvas, x0 + centre, target)
             row.vias.setdefault(net, []).append((x0 + centre, target))
@@ -224,6 +227,10 @@ def mos_row(canvas, kind, w, l, gates, regions, x0, y0, sd_tracks, gate_tracks,
     low = top - first_cut - poly_end
     row.bbox = (x0 - grow, min(ty(low), ty(w + grow)), x0 + length + grow, max(ty(low), ty(w + grow)))
     return row
+
+
+def _at(track, x):
+    return track(x) if callable(track) else track
 
 
 def tie(canvas, row, y):
@@ -263,16 +270,16 @@ def ring_width(kit):
     return kit.snap_up(kit.contacts[0].cut_size + 2 * kit.rule("contact_tap_enclosure"))
 
 
-def _tap_contacts(canvas, x1, y1, x2, y2):
+def _tap_contacts(canvas, x1, y1, x2, y2, spacing=None):
     for level in canvas.kit.contacts:
-        canvas.cuts(level.cut, x1, y1, x2, y2, level.cut_size, level.cut_space)
+        canvas.cuts(level.cut, x1, y1, x2, y2, level.cut_size, max(spacing or 0.0, level.cut_space))
 
 
-def guard_ring(canvas, kind, x1, y1, x2, y2):
+def guard_ring(canvas, kind, x1, y1, x2, y2, spacing=None):
     """Closed ring of the body tap of `kind` devices around a box, contacted up to the first metal.
 
-    The ring carries the kind's tap implants and sits in its wells. Returns the ring's outer box
-    and its width.
+    The ring carries the kind's tap implants and sits in its wells. spacing, where given, spreads
+    the contacts. Returns the ring's outer box and its width.
     """
     kit = canvas.kit
     contact = kit.contacts[0].cut_size
@@ -299,14 +306,14 @@ def guard_ring(canvas, kind, x1, y1, x2, y2):
     inset = kit.rule("contact_tap_enclosure")
     for horizontal in sides[:2]:
         _tap_contacts(canvas, horizontal[0] + width, horizontal[1] + (width - contact) / 2,
-                      horizontal[2] - width, horizontal[1] + (width + contact) / 2)
+                      horizontal[2] - width, horizontal[1] + (width + contact) / 2, spacing)
     for vertical in sides[2:]:
         _tap_contacts(canvas, vertical[0] + (width - contact) / 2, vertical[1] + inset,
-                      vertical[0] + (width + contact) / 2, vertical[3] - inset)
+                      vertical[0] + (width + contact) / 2, vertical[3] - inset, spacing)
     return outer, width
 
 
-def tap_stripe(canvas, kind, x1, x2, y):
+def tap_stripe(canvas, kind, x1, x2, y, spacing=None):
     """Tap strip across a ring, contacted up to the first metal and joined to the ring at both ends."""
     kit = canvas.kit
     contact = kit.contacts[0].cut_size
@@ -318,7 +325,7 @@ def tap_stripe(canvas, kind, x1, x2, y):
     grow = kit.rule("implant_enclosure")
     for implant in kit.layer_list(kind, "tap_implant"):
         canvas.box(implant, x1 - grow, bottom - grow, x2 + grow, top + grow)
-    _tap_contacts(canvas, x1 + width, y - contact / 2, x2 - width, y + contact / 2)
+    _tap_contacts(canvas, x1 + width, y - contact / 2, x2 - width, y + contact / 2, spacing)
     return (x1, bottom, x2, top)
 
 

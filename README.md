@@ -2,7 +2,7 @@
 
 alosizer sizes and lays out the thermopile readout of a second-order thermal sigma-delta wind sensor: a chopped OTA-C integrator and a quantizer, on SKY130 (1.8 V) and IHP SG13G2 (1.2 V). From the locked specification and a kit file it writes, for each cell, an xschem schematic with device sizes, its xschem netlist, and a layout drawn with klayout.db from the tool's own primitives (MOS with dummies, common-centroid pair, guard ring, MIM capacitor).
 
-The SKY130 integrator, `chopper_integrator`, is sized and drawn as a schematic with its benches. Its rows are measured on the schematic at the four corners of the locked file (`doc/integrator.rst`, `views/sky130/chopper_integrator.md`); it has no layout yet. Three of its cells are drawn and signed off, each inside its own guard ring:
+The SKY130 integrator, `chopper_integrator`, is sized, drawn as a schematic with its benches, and laid out whole as one cell that passes DRC, LVS and rc extraction (`doc/integrator.rst`, `doc/layout.rst`, `views/sky130/chopper_integrator.md`, and the floorplan picture `views/sky130/chopper_integrator.png`). Its rows are measured on the schematic and on the extracted netlist at the four corners of the locked file; the block is 63617 um2, over the 50000 um2 of the area row. Three earlier cells are drawn and signed off on their own, each inside its own guard ring:
 
 | Cell | Contents | Size |
 |---|---|---|
@@ -27,11 +27,11 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 
 `.venv/bin/python -m alosizer loop --kit KIT [--study]` runs the behavioural model of the thermal sigma-delta loop with the integrator's budget figures, and the study that chose C_int and the gain target in `designs/` (`doc/loop_model.rst`).
 
-`.venv/bin/python -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells; `--cell chopper_integrator` sizes the integrator and writes its schematic, netlist, benches and sizing report. `make measured` runs the integrator's benches on its schematic at every corner with `signoff sim` and records the figures in `views/sky130/chopper_integrator.measured.toml`, which the sizing report shows next to the predictions; run `make views` after it. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics and the sizing report to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
+`.venv/bin/python -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells; `--cell chopper_integrator` sizes the integrator and writes its schematic, netlist, benches and sizing report. `make measured` runs the integrator's benches on its schematic and on its extracted netlist at every corner with `signoff sim` and records the figures in `views/sky130/chopper_integrator.measured.toml` and `views/sky130/chopper_integrator.extracted.toml`, which the sizing report shows next to the predictions; run `make views` after it. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics and the sizing report to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
 
 ## Sign-off
 
-`signoff` is the project's sign-off command and a tool that the project needs (`signoff help`). `signoff run signoff/integrator_sky130.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on the three cells, and the specification rows of the locked `signoff/integrator_sky130.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason. The integrator's rows are judged on its schematic until its layout exists, and stay open in `signoff/pending` until the extracted netlist meets them.
+`signoff` is the project's sign-off command and a tool that the project needs (`signoff help`). `signoff run signoff/integrator_sky130.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on the three cells, and the specification rows of the locked `signoff/integrator_sky130.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason. The integrator's rows are judged on its extracted netlist (`parasitics = "rc"`, with ngspice's KLU solver).
 
 ## Layout
 
@@ -49,7 +49,7 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 | `alosizer/sizer.py`, `alosizer/flow.py` | the integrator's sizing procedure and its build |
 | `alosizer/benches.py`, `alosizer/templates/benches/`, `alosizer/measure.py` | the benches and their measurements |
 | `designs/sizing_KIT.toml` | the sizer's choices per kit, with reasons |
-| `alosizer/layout/` | primitives and cell floorplans |
+| `alosizer/layout/` | primitives, cell floorplans, the integrator's floorplan (`block.py`) and its capm.10 check (`check.py`) |
 | `alosizer/schematic.py` | xschem writer and netlister |
 | `signoff/` | signoff configuration, the locked limits, `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
