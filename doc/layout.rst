@@ -186,7 +186,7 @@ fill two bands.
 Sign-off
 --------
 
-The block was signed off by hand as one cell with ``parasitics = "rc"``, from a configuration with the
+The block was signed off outside CI, with ``signoff run``, as one cell with ``parasitics = "rc"``, from a configuration with the
 layout in its ``[[cell]]`` entry: DRC (KLayout and Magic), LVS (175 devices and 9 ports) and extraction
 pass. The extracted netlist holds about 16400 resistors, nearly all on ``vss``, ``vdd`` and ``tail``.
 ``signoff/integrator_sky130.toml`` does not hold the layout yet, so CI signs off the block's rows on its
@@ -230,7 +230,7 @@ The benches on the rc netlist, run once outside CI, give at the four corners:
      - 24.7
      - at most 60
 
-The swing figures come from signoff's own decks run with ngspice's KLU solver
+The swing figures come from signoff's own decks, rerun outside signoff with ngspice's KLU solver
 (``.options klu``), because with the default solver each swing run passed signoff's 30 minutes.
 
 Run times
