@@ -159,7 +159,7 @@ def measured_command(arguments):
 
     kit = load_kit(arguments.kit)
     target, values = measured.measure(kit.name, [corner["name"] for corner in corners(kit)],
-                                      extracted=arguments.extracted)
+                                      extracted=arguments.extracted, run_values=arguments.run_values)
     for row, by_corner in values.items():
         print(f"{row}: " + ", ".join(f"{corner} {value:.4g}" for corner, value in by_corner.items()))
     print(f"wrote {target}")
@@ -195,6 +195,8 @@ def main(argv=None):
     command = commands.add_parser("measured", help="the integrator's rows on its schematic at every corner, by signoff sim")
     command.add_argument("--kit", required=True)
     command.add_argument("--extracted", action="store_true", help="on the extracted netlist instead")
+    command.add_argument("--from", dest="run_values", default=None,
+                         help="read the rows from the values.csv of a signoff run instead of simulating")
     command.set_defaults(run=measured_command)
     arguments = parser.parse_args(argv)
     try:

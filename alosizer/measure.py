@@ -15,6 +15,10 @@ MAX_FIT_DEVIATION = 0.10
 GAIN_DROP = 10 ** (-6 / 20)
 MIN_SWING_POINTS = 5
 
+MIN_HALF_PERIODS = 2
+RIPPLE_FLOOR = 1e-6
+CHOP_FLOOR = 1e-3
+
 
 class MeasureError(Exception):
     pass
@@ -154,7 +158,105 @@ def swing_vpp(folder):
     return swing_span(vin, vout)
 
 
-MEASURES = {"noise": ("white_nv", white_noise_nv), "swing": ("vpp", swing_vpp)}
+def _crossings(time, clock, level, rising):
+    above = clock >= level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - clock[found]) / (clock[found + 1] - clock[found])
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
+def _span(time, values, start, stop):
+    """Points of a piecewise linear waveform from start to stop, both ends included."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    return times, np.interp(times, time, values)
+
+
+def _halves(time, clock, vout):
+    """The checked waveform and its chopper half periods, each (start, falling edge, stop) between rising edges."""
+    time, clock, vout = (np.asarray(values, dtype=float) for values in (time, clock, vout))
+    if not time.shape == clock.shape == vout.shape or time.ndim != 1:
+        raise MeasureError("time, clock and output must be three vectors of one length")
+    if not all(np.all(np.isfinite(values)) for values in (time, clock, vout)):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall from point to point")
+    # ngspice repeats a time point at some breakpoints
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    time, clock, vout = time[keep], clock[keep], vout[keep]
+    low, high = float(clock.min()), float(clock.max())
+    if high - low <= 0:
+        raise MeasureError("the clock never moves")
+    level = (low + high) / 2
+    rising = _crossings(time, clock, level, True)
+    falling = _crossings(time, clock, level, False)
+    # crossings of one level alternate, so one falling edge lies between two rising ones
+    halves = [(start, falling[(falling > start) & (falling < stop)][0], stop)
+              for start, stop in zip(rising[:-1], rising[1:])]
+    if len(halves) < MIN_HALF_PERIODS:
+        raise MeasureError(f"{len(halves)} whole chopper half periods, fewer than {MIN_HALF_PERIODS}")
+    return time, vout, halves
+
+
+def ripple_error(time, clock, vout):
+    """Falling-edge samples of vout against the mean of their chopper half period (rising edge to rising edge).
+
+    Returns the largest ripple peak (V), the worst sample error over its own half period's ripple peak
+    (None where no half period has a ripple over RIPPLE_FLOOR) and the worst sample error (V).
+    """
+    time, vout, halves = _halves(time, clock, vout)
+    peaks, errors = [], []
+    for start, sample, stop in halves:
+        times, values = _span(time, vout, start, stop)
+        mean = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start)
+        peaks.append((values.max() - values.min()) / 2)
+        errors.append(abs(float(np.interp(sample, time, vout)) - mean))
+    ratios = [error / peak for peak, error in zip(peaks, errors) if peak > RIPPLE_FLOOR]
+    return max(peaks), (max(ratios) if ratios else None), max(errors)
+
+
+def unchopped_halves(time, clock, vout):
+    """Pairs of neighbouring chopper half periods over which the output moves the same way.
+
+    A chopper that toggles on every rising edge turns the ripple round at each of them. Only half
+    periods whose output moves by more than CHOP_FLOOR count; None where fewer than two do.
+    """
+    time, vout, halves = _halves(time, clock, vout)
+    moves = [float(np.interp(stop, time, vout) - np.interp(start, time, vout)) for start, _, stop in halves]
+    counted = [(index, move) for index, move in enumerate(moves) if abs(move) > CHOP_FLOOR]
+    if len(counted) < 2:
+        return None
+    return sum(1 for (first, one), (second, other) in zip(counted, counted[1:])
+               if second == first + 1 and one * other > 0)
+
+
+def offset_figures(folder):
+    columns = read_columns(Path(folder) / "offset.dat", ["time", "v(clk)", "vout", "v(hold)"])
+    held = columns["v(hold)"] > 0.5
+    if not np.any(held):
+        raise MeasureError(f"{folder}: the servo is never held")
+    first = int(np.argmax(held))
+    if not np.all(held[first:]):
+        raise MeasureError(f"{folder}: the servo is released again after its hold")
+    peak, ratio, error = ripple_error(*(columns[name][first:] for name in ("time", "v(clk)", "vout")))
+    figures = {"ripple_peak_mv": peak * 1e3, "sample_error_mv": error * 1e3}
+    if ratio is None:
+        print(f"note: no chopper half period has a ripple over {RIPPLE_FLOOR * 1e6:g} uV, so no ripple error is formed")
+    else:
+        figures["ripple_error_pct"] = ratio * 100
+    slips = unchopped_halves(columns["time"], columns["v(clk)"], columns["vout"])
+    if slips is None:
+        print(f"note: the output moves by less than {CHOP_FLOOR * 1e3:g} mV over a chopper half period, so the "
+              "chopper's toggling is not checked")
+    else:
+        figures["unchopped_halves"] = slips
+    return figures
+
+
+MEASURES = {"noise": ("white_nv", white_noise_nv), "swing": ("vpp", swing_vpp), "offset": (None, offset_figures)}
 
 
 def main(arguments=None):
@@ -172,7 +274,9 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"error: {options.measure}: {error}", file=sys.stderr)
         return 1
-    print(f"{name} = {value:.6g}")
+    figures = value if name is None else {name: value}
+    for key, number in figures.items():
+        print(f"{key} = {number:.6g}")
     return 0
 
 

@@ -60,12 +60,18 @@ def write_toml(values, source, path, generator):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_integrator", extracted=False):
-    """Every offset-free row of the cell on its schematic (or extracted netlist) at every corner, with signoff sim."""
+def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_integrator", extracted=False,
+            run_values=None):
+    """Every offset-free row of the cell on its schematic (or extracted netlist) at every corner, with signoff sim.
+
+    With run_values, the rows are read from the values.csv that a signoff run left, and nothing is simulated.
+    """
     config = config or f"signoff/integrator_{kit_name}.toml"
     netlist = [] if extracted else ["--schematic"]
     values = {}
-    for bench, rows in ROWS.items():
+    if run_values is not None:
+        values.update(read_values(run_values, [row for rows in ROWS.values() for row in rows], corners))
+    for bench, rows in ({} if run_values is not None else ROWS).items():
         command = ["signoff", "sim", config, bench, *netlist, "--samples", "0"]
         # signoff sim exits non-zero on a missed row too, so a run counts once every row and corner has its value
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -77,6 +83,8 @@ def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_
             raise MeasuredError(f"{' '.join(command)}: {error}\n{result.stdout[-2000:]}{result.stderr[-2000:]}") from None
     source = (f"signoff sim {config} BENCH {' '.join(netlist + ['--samples', '0'])} for BENCH in {', '.join(ROWS)}, "
               f"at every corner of the locked file")
+    if run_values is not None:
+        source = f"the rows of a signoff run of {config}, read from {run_values}"
     if extracted:
         nets = ("inp", "inn", "ga", "gb", "fa", "fb", "outp", "outn")
         capacitance = wiring(ROOT / "build" / "extracted" / f"{cell}.spice", nets)

@@ -263,5 +263,5 @@ def test_command_fails_without_signoff_dir(monkeypatch, capsys):
 def test_command_refuses_an_unknown_measure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        measure.main(["offset"])
+        measure.main(["settling"])
     assert stop.value.code != 0

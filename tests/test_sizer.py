@@ -218,3 +218,21 @@ def test_wiring_sums_the_pieces_of_a_net():
 def test_wiring_of_a_missing_net_fails():
     with pytest.raises(measured.MeasuredError, match="no net outp"):
         measured.wiring(CASES / "extracted" / "rc_pieces.spice", ["outp"])
+
+
+def test_measured_reads_the_rows_of_a_signoff_run(tmp_path):
+    lines = [f"{row},{corner},{value},unit,extracted"
+             for row, value in (("gain", 99.5), ("noise", 30.5), ("swing", 1.05), ("supply", 24.5))
+             for corner in ("tt", "ss")]
+    path = _values(tmp_path, lines)
+    target, values = measured.measure("sky130", ["tt", "ss"], views=tmp_path / "views", run_values=path)
+    assert values["swing"] == {"tt": 1.05, "ss": 1.05}
+    text = target.read_text()
+    assert "read from" in text and "[supply]" in text
+
+
+def test_measured_from_a_run_without_a_row_fails(tmp_path):
+    path = _values(tmp_path, ["gain,tt,99.5,dB,extracted", "noise,tt,30.5,nV,extracted",
+                              "supply,tt,24.5,uA,extracted"])
+    with pytest.raises(measured.MeasuredError, match="no value of row swing at tt"):
+        measured.measure("sky130", ["tt"], views=tmp_path / "views", run_values=path)

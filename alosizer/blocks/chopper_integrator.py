@@ -69,17 +69,32 @@ def _nor(name, in1, in2, out, sizes):
 
 
 def clock_generator(sizes):
-    """Divide-by-two on the rising edge of clk and two non-overlapping phases with their complements."""
+    """Divide-by-two on the rising edge of clk and two non-overlapping phases with their complements.
+
+    The flip-flop's master and slave take two non-overlapping phases of their own (clm while clk is low,
+    cls while it is high), so that the two are never open together: with clk and a one-inverter
+    complement, a slow edge left both open for a moment and one mismatch sample toggled twice on an edge.
+    """
+    # two inverters square the edge of clk before the phases are drawn from it
     devices = _inverter("XI0", "clk", "clkb", sizes)
+    devices += _inverter("XI9", "clkb", "clkd", sizes)
+    devices += _inverter("XI10", "clkd", "clke", sizes)
+    # cross-coupled nor gates: each phase rises only once the other's buffered true line has fallen
+    devices += _nor("XG3", "clkd", "cls", "n3", sizes)
+    devices += _nor("XG4", "clke", "clm", "n4", sizes)
+    devices += _inverter("XI11", "n3", "clmb", sizes)
+    devices += _inverter("XI12", "clmb", "clm", sizes)
+    devices += _inverter("XI13", "n4", "clsb", sizes)
+    devices += _inverter("XI14", "clsb", "cls", sizes)
     # master open while clk is low, slave while it is high, so q toggles on the rising edge
-    devices += _transmission("XT1", "qb", "m1", "clkb", "clk", sizes)
+    devices += _transmission("XT1", "qb", "m1", "clm", "clmb", sizes)
     devices += _inverter("XI1", "m1", "m2", sizes)
     devices += _inverter("XI2", "m2", "m3", sizes)
-    devices += _transmission("XT2", "m3", "m1", "clk", "clkb", sizes)
-    devices += _transmission("XT3", "m2", "qb", "clk", "clkb", sizes)
+    devices += _transmission("XT2", "m3", "m1", "clmb", "clm", sizes)
+    devices += _transmission("XT3", "m2", "qb", "cls", "clsb", sizes)
     devices += _inverter("XI3", "qb", "q", sizes)
     devices += _inverter("XI4", "q", "s3", sizes)
-    devices += _transmission("XT4", "s3", "qb", "clkb", "clk", sizes)
+    devices += _transmission("XT4", "s3", "qb", "clsb", "cls", sizes)
     # cross-coupled nor gates with two inverters of delay in each feedback path
     devices += _nor("XG1", "qb", "ph2", "n1", sizes)
     devices += _nor("XG2", "q", "ph1", "n2", sizes)

@@ -15,7 +15,7 @@ LEFT = {"inp": "inn", "ga": "gb", "fa": "fb", "sa": "sb", "nn": "np", "outn": "o
         "la": "lb", "qa": "qb_load", "e3": "e1", "e4": "e2"}
 # a device of a mirrored pair is drawn on the left when it touches one of these
 ANCHORS = ("inp", "fa", "sa", "outn", "la", "qa", "e3", "e4")
-CLOCKS = ("clk", "clkb", "ph1", "ph2", "ph1b", "ph2b")
+CLOCKS = ("clk", "clkb", "clkd", "clke", "clm", "clmb", "cls", "clsb", "ph1", "ph2", "ph1b", "ph2b")
 
 # Levels from the bottom up, each a row of columns in their own guard rings that share the level's
 # track channels: (name, transistor type, ring net, [(side, [(role, share)])], placement, rows).
@@ -1054,15 +1054,16 @@ class Block:
         self.box = (min(low, self.cint["x"]), bottom, max(high, -self.cint["x"]), self.cint["y"] + array_height)
 
     def _devices_extent(self):
-        """Left, bottom and right edge of the device levels, pmos rings' wells included."""
+        """Left, bottom and right edge of the device levels, pmos rings' wells and nmos rings' implant included."""
         well = self.kit.rule("well_enclosure")
+        implant = self.kit.rule("implant_enclosure")
         boxes = []
         for level in self.levels:
             for column in level.columns:
                 x1, y1, x2, y2 = column.outer
                 if column.mode == "mim":
                     y1 = column.mim["y"]
-                grow = well if column.kind == "pmos" else 0.0
+                grow = well if column.kind == "pmos" else implant if column.kind == "nmos" else 0.0
                 boxes.append((x1 - grow, y1 - grow, x2 + grow))
                 if column.mode in ("paired", "mim"):
                     boxes.append((-x2 - grow, y1 - grow, -x1 + grow))

@@ -1,0 +1,461 @@
+Residual offset of the SKY130 integrator
+========================================
+
+The offset row of ``integrator_sky130`` asks for the absolute mean plus three sigma of the residual input
+offset over 40 fixed-seed mismatch samples, clocked at 8192 Hz, to stay within 10 uV. The ``offset``
+bench measures one sample. It closes a servo around the integrator, so that the integrator's own
+integration is part of the loop, and reads the residual offset as the correction that the servo has to
+apply. The figures below are of the design that ``alosizer build --kit sky130 --cell
+chopper_integrator`` wrote with the layout's dummies in the netlist, and each names the run that made
+it.
+
+The offset bench
+----------------
+
+The thermopile is the usual pair of 84 kOhm legs around ``VICM``. A correction voltage in series with
+its emf is driven by a proportional-integral servo of ideal elements, which senses ``outp - outn``. The
+servo's nodes carry microvolts as volts, so that the simulator's absolute tolerances sit far below the
+figure. The correction is clamped at 1 mV. The servo's integral state tracks the clamp back when the
+correction stands at it, so that a sample near the clamp does not wind the state up.
+
+The servo assumes the integrator's sign: a positive differential input makes ``outp - outn`` rise. An
+integrator whose output choppers run on swapped phases therefore turns the loop positive, the correction
+runs into the clamp, and the bench prints 1000 uV (with the sign of the run-away). The bench prints a
+number in every run, also then.
+
+The integrator's outputs start at ``vcm`` and the servo's state at zero (``.ic``, without ``uic``). The
+clock is low at the start and its first rising edge comes half a period in. The outputs therefore start
+in the middle of a chopper phase, where the triangular ripple of the raw offset crosses its mean, and
+the start disturbs the servo only by the residual offset itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``vos_uv``
+     - residual input offset, minus the mean correction over the last 16 chopper periods of the closed
+       loop (uV)
+   * - ``correct_peak_uv``
+     - largest correction in that window; 1000 where the correction met the clamp (uV)
+   * - ``ripple_peak_mv``
+     - largest ripple peak, half the peak-to-peak output of a chopper half period, in the held part
+       (mV)
+   * - ``sample_error_mv``
+     - largest distance of an output sample on a falling clock edge from the mean of its chopper half
+       period (mV)
+   * - ``ripple_error_pct``
+     - largest such distance over the ripple peak of its own half period (%)
+   * - ``unchopped_halves``
+     - pairs of neighbouring chopper half periods over which the output moves the same way; a chopper
+       that toggles on every rising edge gives 0
+
+The last four are printed by ``alosizer.measure offset`` from the waveform that the deck writes. A half
+period is taken from one rising clock edge to the next. The ripple figures are formed only where the
+ripple peak exceeds 1 uV, and the toggling only where the output moves by more than 1 mV over a half
+period, and a note says so otherwise.
+
+Servo
+~~~~~
+
+The servo is designed by ``alosizer.benches.servo_design`` from the sizer's figures at the typical
+corner: the transconductance of each input device, the integrating capacitance as drawn (the two
+antiparallel halves, and the two grounded capacitors in series across the outputs), the DC gain and the
+raw offset sigma. Each side of the folded cascode carries half of ``gm_in`` times the differential input
+into the floating capacitor, so the integrator's unity-gain frequency is ``gm_in / (4 pi C_int)``. An
+open-loop transient with 100 uV at the input rose at 84.6 V/s, which is 8.46e5 rad/s against 8.71e5
+rad/s from ``gm_in / (2 C_int)`` (bench prototype, no mismatch, clock running).
+
+The crossover is set at one quarter of the chopper frequency (1024 Hz) and the PI zero so that the phase margin
+with the integrator's real pole is 65 degrees. The run length is counted on the period-averaged loop:
+the correction starts 3 sigma of raw offset away from its end and must stay within 0.5 uV of it for the
+whole window of 16 chopper periods that follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - gm_in, C_int, DC gain (sizer, typical corner)
+     - 87.1 uS, 51 pF, 101.9 dB
+   * - unity gain, pole of the integrator
+     - 135.9 kHz, 1.09 Hz
+   * - crossover, phase margin
+     - 1024 Hz, 65.0 degrees
+   * - raw offset sigma (sizer)
+     - 0.578 mV
+   * - clock periods to settle from 3 sigma to 0.5 uV
+     - 24
+   * - residual window, then held
+     - 32, then 3 clock periods
+   * - run
+     - 59 clock periods, 7.2 ms
+
+The proportional path passes the output ripple to the correction. At 3 sigma of raw offset the ripple
+peak is about 90 mV and its share of the correction about 300 uV, so a sample with more than about three
+times that raw offset meets the clamp with the tops of its ripple. ``correct_peak_uv`` shows it. The
+proportional path also bends the ripple into exponential segments (2.9 % of the ripple's peak at a
+falling edge with 3 mV of raw offset), so the falling-edge samples are taken after the residual window,
+when the correction is held at its integral part from a falling edge on for 3 clock periods.
+
+An earlier form of the bench crossed over at 512 Hz and ran 88 clock periods. On the 40 schematic samples
+of signoff's seeds the two forms read -1.765 to 3.155 uV and -1.765 to 3.169 uV (sigma 1.18 and 1.17 uV,
+``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40``, 2026-12-22), so the
+shorter run settles as far; the settling test below holds one sample to it. The ripple
+figures come from that held part, less its first partial half period.
+
+Clock and solver
+~~~~~~~~~~~~~~~~
+
+The block's first divider was a master-slave pair of transmission-gate latches clocked directly by
+``clk`` and its one-inverter complement, so master and slave were both open for a moment on each rising
+edge; in mismatch sample 11 it toggled twice on every rising edge, the choppers stood still and the
+servo ran into its clamp (499 uV for the row on the schematic). The divider now gives its master and its
+slave two non-overlapping phases of their own (``clm`` while ``clk`` is low, ``cls`` while it is high),
+drawn from ``clk`` after two squaring inverters by cross-coupled nor gates, so that master and slave are
+never open together.
+
+ngspice still needs short steps across each clock edge. In a run of sample 11 with a bare 10 ns ramp and
+steps of up to 10 ns, the master latch fell into its other state about 80 ns after the edge, when nothing
+in the divider moves; with steps of at most 1 ns it held. With a 10 ns edge and a corner every 2 ns the
+choppers stood still or the reading ran off in 7 of signoff's 40 schematic samples, with a corner every
+1 ns in 2 of the 4 failing samples tried (3 and 10), with a corner every 0.5 ns in none of the 40. A
+static flip-flop of six nand gates, tried in place of the latches, did not help: with steps of 2 ns its
+output did not toggle, with 1 ns it did. The bench therefore draws each clock edge 2 ns long with a
+corner every 0.5 ns, written out for every period, because ngspice skips some corners of a repeated
+piecewise-linear source. ``unchopped_halves`` shows a chopper that stands still; such a run reads the
+raw offset or the clamp, so it fails the row rather than passing it.
+
+The deck integrates with ``method=gear`` and ``trtol=20``. Signoff runs ngspice with the kit's
+compatibility mode (``set ngbehavior=hsa`` in its ``.spiceinit``). In that mode the bench's earlier form
+(10 ns edges with a corner every 0.5 ns, trapezoidal rule, 4 held periods) and the present one (2 ns
+edges with a corner every 0.5 ns, gear, ``trtol=20``, 3 held periods) read each of signoff's 40 schematic
+samples within 0.076 uV of each other (RMS 0.028 uV), and the row's figure as 3.595 and 3.617 uV
+(``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40``, both of 2026-12-22).
+
+The choice of method was made on runs outside signoff, without that mode (as ``alosizer.spice.run``
+runs ngspice, for the tables and the tests). There the trapezoidal rule rang on the stiff nodes of each
+clock edge and the reading moved with the tolerances; two schematic samples of signoff's seeds, from
+signoff's decks (uV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, without ``ngbehavior=hsa``
+     - Sample 1
+     - Sample 13
+     - Newton iterations (sample 1)
+   * - 10 ns edge, corner every 0.5 ns, trapezoidal, ``reltol=1e-4 trtol=1``
+     - -0.0170
+     - 1.2935
+     -
+   * - 2 ns edge, corner every 0.5 ns, trapezoidal
+     - 0.216
+     - 1.589
+     - 23604
+   * - the same with ``trtol=1``
+     - 0.043
+     - 1.326
+     - 37727
+   * - the same with ``reltol=1e-4``
+     - -0.0218
+     - 1.2985
+     - 45188
+   * - the same with ``reltol=1e-4 trtol=1``
+     - -0.0161
+     - 1.2938
+     - 72892
+   * - the same with ``method=gear``
+     - -0.0221
+     - 1.2969
+     - 27189
+   * - the same with ``method=gear trtol=20`` (the bench as rendered)
+     - -0.0317
+     - 1.2861
+     - 22156
+
+Without the kit's mode, gear lies within 0.006 uV of the tightest runs at a third of their iterations,
+and with ``trtol=20`` within 0.015 uV at a fifth fewer again; the trapezoidal rule at the default
+tolerances was 0.23 and 0.30 uV off. Over signoff's 40 schematic seeds with ``method=gear`` (outside
+signoff, without the mode) every chopper toggled on every rising edge, in 26189 to 29652 Newton
+iterations a run. The same seed reads differently with and without the mode (sample 1: -1.175 uV in
+signoff's run, -0.032 uV outside it, from the same deck), by up to 4 uV, so the mode changes how the
+kit's mismatch is drawn or evaluated; the project's own harness does not set it (see Open points).
+
+``.options klu`` is set in the deck. On the extracted netlist it ran 12 times faster than ngspice's
+default solver (2 clock periods in 32.7 s against 388 s). On the schematic both solvers take about as
+long (a whole run on one core in 21.7 s and 23.3 s with klu, 23.0 s without).
+
+Accuracy of the bench
+---------------------
+
+The bench error is what the reading changes by when nothing but the simulation changes. In signoff's
+mode the two forms of the bench above differ by 0.076 uV at most over 40 samples; outside it the present
+form lies within 0.015 uV of the runs at ``reltol=1e-4 trtol=1``. Both are under the 1 uV that the
+plan's budget gives the bench (alosizer architecture, Chopped integrator, Budgets). An earlier form of
+this study found under 0.03 uV from changes of the step count and of ``reltol`` alone with the
+trapezoidal rule; ``trtol`` and the integration method, which it did not vary, moved the reading by up
+to 0.30 uV outside signoff's mode.
+
+Residual terms, predicted and isolated
+--------------------------------------
+
+The runs of this section were made with the bench's earlier form (10 ns clock edges, trapezoidal rule,
+the transmission-gate divider on ``clk`` and its inverse) and were not repeated with the present one;
+each term is a difference of two runs that differ only in one source, so the integration error of the
+trapezoidal rule cancels in part, by how much was not measured. Each term of the sizer's residual-offset equations was isolated by running the bench on a copy of the
+schematic netlist without mismatch (the kit's ``tt`` section), with one voltage source in series with one
+gate. The cascode terms took 1 mV on the gate of one cascode, which is the cascode pair's VGS mismatch
+v_d. The switch terms took 10 mV on the gate of one switch, which moves its threshold and so both its
+channel charge and its on-resistance. Each reading less the reading without a source is the simulated
+term for that shift. Scaled by the Pelgrom sigma of the shifted quantity over the shift, it is the
+simulated sigma beside the sizer's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Shift
+     - Predicted for the shift (uV)
+     - Simulated for the shift (uV)
+     - Predicted sigma (uV)
+     - Simulated sigma (uV)
+   * - cascode mismatch, nmos output chopper
+     - 1 mV on MCN
+     - 3.284
+     - 1.080
+     - 0.453
+     - 0.149
+   * - cascode mismatch, pmos output chopper
+     - 1 mV on MDN
+     - 0.165
+     - 0.086
+     - 0.355
+     - 0.185
+   * - charge mismatch, nmos output chopper
+     - 10 mV on MN1
+     - 0.007
+     - 0.035
+     - 0.004
+     - 0.017
+   * - charge mismatch, pmos output chopper
+     - 10 mV on MP1
+     - 0.014
+     - 0.028
+     - 0.008
+     - 0.017
+   * - input chopper
+     - 10 mV on MI1
+     - 0.056
+     - 0.063
+     - 0.027
+     - 0.030
+   * - root sum
+     -
+     -
+     -
+     - 0.576
+     - 0.241
+
+The sigmas scale each simulated term by the sizer's v_d (0.138 mV for the nmos cascodes, 2.15 mV for
+the pmos cascodes) and by the switches' threshold sigma (4.85 mV nmos, 5.89 mV pmos). Sources of 1 mV in
+series with the other devices inside the choppers moved the reading by under 0.001 uV: the input pair
+(MINA), a sink (MSA), a load (MRA), a sink cascode (MKA) and a load cascode (MLA).
+
+The sizer overstates both cascode terms. The nmos term's prediction is 0.91 uV per mV from the
+capacitance and 2.38 uV per mV from the node resistance (9.66 MOhm). Its capacitance is the cascode's own
+``cgg / 2 + cdb`` (2.41 pF), the capacitance of the cascode's source, which does not move when the
+chopper toggles: the nodes that step by v_d are the folding nodes on the chopper's other side. The
+simulated 1.08 uV per mV also lies under the resistance part alone, which suggests that the factor 2 of
+``2 v_d / R_node`` counts the step twice. Both equations are the sizer's (``alosizer.equations``); the R2
+test below holds the sizer to the simulation and fails. The switch terms, which the sizer takes from
+the channel charge alone, are two to five times larger in simulation, because a threshold shift also
+moves the switch's on-resistance and so the cascode term; they stay under 0.02 uV.
+
+Monte Carlo
+-----------
+
+The first two rows are of the present divider and bench; the rest are of the first divider (clocked
+by ``clk`` and its one-inverter complement) and the bench's earlier form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Mean (uV)
+     - Sigma (uV)
+     - abs(mean) + 3 sigma (uV)
+   * - ``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`` (2026-12-22)
+     - 40
+     - -0.070
+     - 1.182
+     - 3.62
+   * - ``make signoff-full``: the extracted netlist (``parasitics = "c"``)
+     - 40
+     - MC_MEAN
+     - MC_SIGMA
+     - MC_FIGURE
+   * - first divider: ``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40``
+     - 40
+     - -25.1
+     - 158.1
+     - 499.4
+   * - the same, less sample 11
+     - 39
+     - -0.078
+     - 1.193
+     - 3.66
+   * - the schematic netlist with ``mult=`` beside every ``m=``, seeds 1 to 40, the bench as rendered,
+       run outside signoff
+     - 40
+     - -17.0
+     - 107.4
+     - 339.1
+   * - the same, less sample 11
+     - 39
+     - -0.016
+     - 0.193
+     - 0.60
+   * - ``signoff sim signoff/integrator_sky130.toml offset --samples 2``, extracted with
+       ``parasitics = "c"``
+     - 2
+     - 0.224
+     - 0.270
+     - 1.03
+   * - the extracted netlist of ``parasitics = "rc"`` with every wire resistor shorted, seeds 1 to 40,
+       the bench as rendered, run outside signoff
+     - 40
+     - 0.091
+     - 0.306
+     - 1.01
+
+Sample 11 of the schematic fails in both schematic runs: its divider toggles twice on every rising edge,
+also with time steps of at most 100 ps, so its chopper stands still, the raw offset reaches the output
+unchopped and the servo runs into the clamp (signoff's run) or reads the raw offset (the ``mult=`` run).
+The divider, not the bench, fails the row there. The extracted netlist holds its devices in another
+order, so its seeds draw other samples, and none of its 40 failed; its first two samples drew the same
+mismatch as signoff's two ``"c"`` runs (the same ``correct_peak_uv``) and read 0.04 uV and 0.10 uV
+apart from them, which is what the shorted wire resistors change. No divider failed in 79 of 80
+samples, so the row passes or fails on whether the 40 seeds hold a sample like schematic sample 11. With the present divider, which gives its master and slave latches non-overlapping phases of their
+own, every one of the 40 schematic samples chops, sample 11 among them (0.022 uV).
+
+The schematic netlist is written by xschem's LVS format, with ``m=`` and no ``mult=``. The kit's
+mismatch is ``AGAUSS / sqrt(l w mult)`` with ``mult`` 1 by default, so every device drawn as ``m=``
+fingers gets one draw of the mismatch of a single finger: a pair of ``m = 16`` nfets showed 6.6 mV of
+VGS sigma against 5.8 mV for ``m = 1`` (60 pairs each, seed 3), where 1.5 mV was due. On the schematic
+the nmos cascodes (62 fingers) then mismatch eight times more than they are drawn to, which accounts for
+the sigma of 1.19 uV against 0.19 uV. The extracted netlist holds one device per finger, so its
+mismatch is that of the ``mult=`` run. With ``mult=`` the 39 good samples scatter as the root sum of
+the isolated terms predicts (0.193 uV against 0.241 uV).
+
+Tests of the bench
+------------------
+
+``tests/test_offset.py`` runs the bench on the behavioural stand-in and on the block's schematic netlist
+(``model_lines`` of the kit, mismatch seed 3 of that harness, which draws another sample than signoff's
+seed 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Figure
+     - Bound
+     - Result
+   * - readback: 1 mV behind the input chopper (gate of MINA), 20 uV at the input
+     - 20.000 uV read
+     - 20 uV within 1 uV
+     - passes
+   * - settling: that run at 1 and at 2.5 times the run length
+     - 19.719 and 19.740 uV
+     - within 0.5 uV
+     - passes
+   * - R1: 1 mV on the gate of the load MRA
+     - moves the reading by 0.0002 uV
+     - under 1 uV
+     - passes
+   * - R2: 1 mV on the gate of the nmos cascode MCN
+     - moves the reading by 1.066 uV; the sizer predicts 3.284 uV
+     - the prediction within 25 %
+     - fails
+   * - swapped output phases, no mismatch
+     - 1000 uV (either sign)
+     - 1000 uV
+     - passes
+   * - servo saturated by 2 mV at the input, no mismatch
+     - 1000 uV
+     - a figure, 1000 uV
+     - passes
+   * - R10: falling-edge samples of the sample, behind and readback runs
+     - 0.008 % of the ripple's peak
+     - under 1 %
+     - passes
+   * - the chopper turns the ripple at every rising edge
+     - 0 unchopped halves
+     - 0
+     - passes
+
+On the stand-in, an offset of 300 uV of either sign is read within 0.01 uV, 1001 uV reads as 1000 uV,
+and 999 uV comes in slowly, because the start's proportional kick meets the clamp and 1 uV is then left
+to pull the output back; six run lengths read it within 0.05 uV.
+
+Planted faults
+--------------
+
+The three faults of the specification are ``[[fault]]`` entries of ``signoff/integrator_sky130.toml``
+with patches in ``tests/faults/``. ``other_kit_table`` runs in every signoff run that holds the
+``faults`` check, CI's included. ``half_input_pair`` and ``swapped_chopper_phases`` fail the offset row,
+each by its 40 transient runs on the extracted netlist, which is about as long as the row itself, so
+their entries carry ``release = true`` and run only with ``signoff run --release``; no release run has
+been made, so neither has been judged by signoff on the present design. The figures below were found
+with the first divider and the bench's earlier form; each fault was also built in a copy of the project
+with ``alosizer build --kit sky130 --cell chopper_integrator``, outside signoff, and
+``other_kit_table`` again on the present sources (2026-12-22), with the same result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+     - Seen
+   * - ``swapped_chopper_phases``
+     - ``spec:offset``
+     - builds; the bench runs into the clamp on every run tried (no mismatch, either sign), so the row
+       fails with 1000 uV
+   * - ``half_input_pair``
+     - ``spec:offset``
+     - builds (pair fingers 5 um instead of 10 um); over the 40 seeds of the ``mult=`` run the row's
+       figure is 378.1 uV, because sample 11 fails as it does without the fault (339.1 uV); the other 39
+       samples move by 0.043 uV at most (0.589 uV against 0.596 uV), so the fault survives
+   * - ``other_kit_table``
+     - ``spec:gain``
+     - the sizer writes its design (it lists that the tables are SG13G2's and that lookups past their
+       grid were taken at its edge), then the layout generator stops: "a finger of MQR2_0 does not fit a
+       band of 12.2 um"; nothing is built
+
+Halving the input pair raises the sizer's raw offset sigma from 0.578 mV to 0.61 mV only, because the
+sinks and loads dominate it, and the raw offset is chopped away in any case (a 1 mV source behind the
+input chopper moved the reading by 0.001 uV). The residual terms do not involve the pair's area, so the
+fault cannot fail the row on this design, as the design review expected (finding R8). The other kit's
+tables make the sizer predict 77.3 to 89.4 dB of gain over the four corners, over the 70 dB row, as finding R7
+expected for SKY130; the fault cannot show until its layout builds.
+
+The patch of ``half_input_pair`` halves the finger width and keeps the finger count, because the layout
+generator asks for an even count of pair fingers and 50 halved is 25.
+
+Run time
+--------
+
+RUNTIME_OFFSET
+
+Open points
+-----------
+
+- The project's own ngspice harness (``alosizer.spice.run``: the tables, ``alosizer predict`` and the
+  tests) runs without the kit's ``ngbehavior=hsa`` that signoff sets; one mismatch seed reads up to
+  4 uV apart in the two modes. The tables were not swept again in that mode.
+- The sizer's cascode term overstates the simulated one about three times (R2, a listed miss), so the
+  nmos cascodes (62 fingers of 10 um by 2 um a side) are larger than the offset row needs.
+- The isolated terms above were run with the bench's earlier form and the first divider.
+- The two offset faults have not been run by signoff on the present design (no release run).

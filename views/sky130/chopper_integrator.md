@@ -26,8 +26,8 @@ Folded cascode with a pmos input pair, input chopper, nmos and pmos output chopp
 | mirror_p | MB2, MB3, MB5 | 1 x 8; 1 x 16; 1 x 20 | 2 |  |  | pmos mirror unit (see tail) |
 | bias_n | MB4, MB6 | 1 x 1 | 8 |  |  | diode-connected devices whose gate-source voltage sets each cascode gate; width from the table at the target voltage and the branch current, with more current where the narrowest device would overshoot |
 | bias_p | MB8, MB10 | 1 x 1 | 8 |  |  | diode-connected devices whose gate-source voltage sets each cascode gate; width from the table at the target voltage and the branch current, with more current where the narrowest device would overshoot |
-| logic_n | XI0n, XT1n, XI1n, XI2n ... | 0.42 x 1; 0.42 x 1 | 0.15; 1 |  |  | clock generator, smallest devices; the delay inverters are long for the non-overlap time |
-| logic_p | XI0p, XT1p, XI1p, XI2p ... | 0.42 x 1; 0.84 x 1 | 0.15; 1 |  |  | clock generator, smallest devices; the delay inverters are long for the non-overlap time |
+| logic_n | XI0n, XI9n, XI10n, XG3n1 ... | 0.42 x 1; 0.42 x 1 | 0.15; 1 |  |  | clock generator, smallest devices; the delay inverters are long for the non-overlap time |
+| logic_p | XI0p, XI9p, XI10p, XG3p1 ... | 0.42 x 1; 0.84 x 1 | 0.15; 1 |  |  | clock generator, smallest devices; the delay inverters are long for the non-overlap time |
 
 ## Predicted rows
 
