@@ -197,7 +197,53 @@ extraction (``parasitics = "c"``), and the benches ``ac``, ``noise``, ``swing``,
 ``rebuilt``, ``drc``, ``lvs``, ``pex`` and ``faults`` (a PARTIAL run, no sign-off), because the
 specification's rows on the extracted netlist take more than CI's hour on two cores (Run times).
 
-FULL_RUN_RESULTS
+The full run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml``, 2673 s,
+verdict FAIL because the swing runs passed signoff's 30 minutes): DRC, LVS and extraction pass on the
+block and the three cells, the block's area is 68211 um2 (over the 50000 um2 row, pending), and on the
+extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, 27 C, 1.80 V
+     - ss, -40 C, 1.62 V
+     - ff, 50 C, 1.62 V
+     - ff, 50 C, 1.98 V
+     - Limit
+   * - ``ac.gain_db``
+     - 100.74
+     - 99.05
+     - 99.73
+     - 100.72
+     - at least 70
+   * - ``noise.white_nv``
+     - 33.77
+     - 26.01
+     - 36.98
+     - 36.26
+     - at most 40
+   * - ``swing.vpp``
+     - no value
+     - no value
+     - no value
+     - no value
+     - at least 0.8
+   * - ``supply.idd_ua``
+     - 24.57
+     - 24.11
+     - 24.59
+     - 24.75
+     - at most 60
+   * - ``offset.vos_uv``, abs(mean) + 3 sigma of 40 samples
+     - 0.71
+     -
+     -
+     -
+     - within 10
+
+On the schematic (``alosizer measured``, 2026-12-22) the swing reads 1.127, 1.045, 0.897 and 1.197 V.
+The stretch rows: CMRR met (83.4 dB at worst), PSRR missed in one of 40 samples (76.5 dB).
 
 Why not rc
 ~~~~~~~~~~
@@ -235,7 +281,38 @@ two seeds (``doc/offset_study.rst``, Monte Carlo).
 Run times
 ---------
 
-RUN_TIMES
+Measured on 2026-12-22. CI's ``.ci/run`` on a clean clone with ``taskset -c 0,1`` (two cores, another
+two-core job beside it for the first minutes): install 53 s, characterise 215 s, build 66 s, pytest
+450 s, signoff's drawn and project checks 48 s (lock 1 s, rebuilt 1 s, DRC 16 s, LVS 17 s, extraction
+17 s, the ``other_kit_table`` fault 30 s), 832 s in all.
+
+The specification's rows on the ``"c"`` netlist, from the full run (``make signoff-full`` with
+``taskset -c 2-7``, six cores shared with other work):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time of one run
+   * - ``offset``
+     - 40 mismatch samples at tt
+     - about 108 core-seconds (all 40 in about 12 minutes on six cores)
+   * - ``swing``
+     - four corners
+     - past signoff's 30 minutes at every corner (1115 to 1361 gmin ramps when stopped); the bench now
+       allows 60 minutes
+   * - ``ac``, ``noise``, ``supply``
+     - four corners, and 40 mismatch samples of ``ac`` for the stretch rows
+     - seconds each
+
+The swing bench sweeps the open-loop integrator point by point in DC. With the kit's ``hs``
+compatibility mode, which signoff sets (``ngbehavior=hsa``), nearly every point of that sweep needs a
+gmin ramp, on the schematic too (483 s at tt) and with either solver; without that mode the same deck
+and netlist ran in 27 s with 7 ramps in all (runs outside signoff, 2026-12-22). With the ``hs`` mode set
+alone the sweep was slow and with ``a`` alone it was not; the cause in the mode was not found. On two
+cores the swing's four corners alone take about an hour and the offset row about 36 minutes, so CI
+runs neither.
 
 Paired nodes after extraction
 -----------------------------

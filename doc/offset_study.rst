@@ -291,11 +291,12 @@ by ``clk`` and its one-inverter complement) and the bench's earlier form.
      - -0.070
      - 1.182
      - 3.62
-   * - ``make signoff-full``: the extracted netlist (``parasitics = "c"``)
+   * - ``signoff run signoff/integrator_sky130.toml`` (``make signoff-full``, 2026-12-22): the extracted
+       netlist (``parasitics = "c"``)
      - 40
-     - MC_MEAN
-     - MC_SIGMA
-     - MC_FIGURE
+     - 0.061
+     - 0.218
+     - 0.71
    * - first divider: ``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40``
      - 40
      - -25.1
@@ -351,6 +352,10 @@ the isolated terms predicts (0.193 uV against 0.241 uV).
 
 Tests of the bench
 ------------------
+
+The figures in the table are of the bench's earlier form and the first divider. With the present
+form and divider every test but R2 passes (pytest of 2026-12-22), and R2 reads 1.067 uV against the
+sizer's 3.284 uV, a listed miss (``tests/misses.toml``).
 
 ``tests/test_offset.py`` runs the bench on the behavioural stand-in and on the block's schematic netlist
 (``model_lines`` of the kit, mismatch seed 3 of that harness, which draws another sample than signoff's
@@ -447,7 +452,14 @@ generator asks for an even count of pair fingers and 50 halved is 25.
 Run time
 --------
 
-RUNTIME_OFFSET
+In the full signoff run of 2026-12-22 (``taskset -c 2-7``, six cores shared with other work) the 40
+offset runs on the extracted netlist took about 12 minutes, 108 core-seconds a run; on the schematic a
+run takes 26000 to 30000 Newton iterations, 20 to 40 seconds on one core. On two cores the 40 extracted
+runs alone take about 36 minutes, and each offset fault as long again, so CI, which has 60 minutes on
+two cores for everything, runs neither (``make test`` runs signoff's drawn and project checks only).
+The extracted netlist holds 697 devices (136 of them dummies, 32 MIM units) against the schematic's
+fingers drawn as ``m=``; with the bench's earlier form a run took 122 and 142 s there, two at a time on
+two cores, against 21.7 and 23.3 s on the schematic on one core.
 
 Open points
 -----------

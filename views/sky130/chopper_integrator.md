@@ -75,22 +75,22 @@ After extraction: not simulated yet.
 
 | Row | Corner | Predicted | Schematic | Difference | After extraction |
 |---|---|---|---|---|---|
-| gain (dB) | tt_27_1v80 | 101.9 | 100.8 | -1.1% |  |
+| gain (dB) | tt_27_1v80 | 101.9 | 100.7 | -1.1% |  |
 | gain (dB) | ss_m40_1v62 | 102.6 | 99.1 | -3.5% |  |
-| gain (dB) | ff_50_1v62 | 101.2 | 99.8 | -1.5% |  |
-| gain (dB) | ff_50_1v98 | 101.3 | 100.7 | -0.5% |  |
+| gain (dB) | ff_50_1v62 | 101.2 | 99.7 | -1.5% |  |
+| gain (dB) | ff_50_1v98 | 101.3 | 100.7 | -0.6% |  |
 | noise (nV/rtHz) | tt_27_1v80 | 31.2 | 33.6 | +7.7% |  |
 | noise (nV/rtHz) | ss_m40_1v62 | 23.2 | 25.9 | +11.7% |  |
 | noise (nV/rtHz) | ff_50_1v62 | 34.2 | 36.8 | +7.6% |  |
-| noise (nV/rtHz) | ff_50_1v98 | 34.0 | 36.1 | +6.2% |  |
+| noise (nV/rtHz) | ff_50_1v98 | 34.0 | 36.1 | +6.3% |  |
 | swing (V) | tt_27_1v80 | 1.31 | 1.13 | -13.9% |  |
-| swing (V) | ss_m40_1v62 | 1.17 | 1.04 | -11.0% |  |
-| swing (V) | ff_50_1v62 | 0.75 | 0.90 | +19.0% |  |
-| swing (V) | ff_50_1v98 | 1.23 | 1.20 | -2.9% |  |
+| swing (V) | ss_m40_1v62 | 1.17 | 1.04 | -10.8% |  |
+| swing (V) | ff_50_1v62 | 0.75 | 0.90 | +19.1% |  |
+| swing (V) | ff_50_1v98 | 1.23 | 1.20 | -3.0% |  |
 | supply (uA) | tt_27_1v80 | 25.0 | 24.6 | -1.7% |  |
 | supply (uA) | ss_m40_1v62 | 25.0 | 24.1 | -3.6% |  |
-| supply (uA) | ff_50_1v62 | 25.0 | 24.6 | -1.7% |  |
-| supply (uA) | ff_50_1v98 | 25.0 | 24.7 | -1.1% |  |
+| supply (uA) | ff_50_1v62 | 25.0 | 24.6 | -1.6% |  |
+| supply (uA) | ff_50_1v98 | 25.0 | 24.7 | -1.0% |  |
 
 ## Missed
 
