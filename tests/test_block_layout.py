@@ -332,3 +332,27 @@ def test_paired_nodes_see_the_same_capacitance(extracted, pair):
     rows = balance(extracted, [pair], OTHERS)
     assert len(rows) == len(OTHERS)
     assert all(row.passed for row in rows), "\n".join(row.line() for row in rows)
+
+
+def test_a_strip_whose_shortest_piece_is_wider_than_the_pair_widens_the_block():
+    # a short input pair and long nmos cascodes: a piece of three cascode fingers is wider than the
+    # band that the pair's column sets, which used to stop the generator (fault other_kit_table)
+    changed = sizes()
+    changed["pair"].update(mult=4, l=0.5)
+    changed["cascode_n"].update(mult=200, l=8.0)
+    found = block.Block(KIT, integrator_cell(changed))
+    found.draw("chopper_integrator")
+    for level in found.levels:
+        for column in level.columns:
+            if column.mode == "axis" and column.entries != "pair":
+                room = column.used + block.STRIP_GAP + block.AXIS_GAP / 2
+                assert room + 1e-6 >= found._least_capacity(column.strips, axis=True)
+    assert found.half_width > found.limit
+
+
+def test_the_case_sizes_keep_the_band_that_the_pair_sets(drawn):
+    found = drawn[0]
+    for level in found.levels:
+        for column in level.columns:
+            if column.mode == "axis":
+                assert column.used <= found.limit + 1e-6

@@ -432,14 +432,24 @@ class Block:
     def _size(self, strip):
         return row_length(self.kit, strip.l, len(strip.gates) + 2) + 2 * self.grow
 
+    def _need(self, strip, axis):
+        """Half width a strip takes in a band: a centre strip on the axis takes half its length."""
+        size = self._size(strip) + STRIP_GAP
+        return size / 2 if axis and strip.side == "centre" else size
+
+    def _least_capacity(self, strips, axis):
+        """The narrowest band that holds the shortest piece of every strip."""
+        base = AXIS_GAP / 2 if axis else 0.0
+        return base + max((self._need(split(strip, min(SHORTEST_PIECE, len(strip.gates)))[0], axis)
+                           for strip in strips), default=0.0)
+
     def _pack(self, strips, capacity, axis):
         """Strips in bands of at most capacity (half width on the axis), the widest first, split to fill."""
         queue = sorted(strips, key=lambda strip: (-strip.w, -self._size(strip)))
         bands = []
 
         def need(strip):
-            size = self._size(strip) + STRIP_GAP
-            return size / 2 if axis and strip.side == "centre" else size
+            return self._need(strip, axis)
 
         def fits(strip, room):
             count = len(strip.gates)
@@ -560,7 +570,10 @@ class Block:
             if axis and axis[0].entries != "pair":
                 others = sum(self._outer(column) + self._gap(column, level) for column in centre
                              if column is not axis[0])
-                capacity = self.limit - beside - others / 2 - self.ring - CLEARANCE
+                # the pair's width sets the band, unless a strip's shortest piece is wider: then the
+                # block widens to it, so that every sizing is drawn (the closest design is written)
+                capacity = max(self.limit - beside - others / 2 - self.ring - CLEARANCE,
+                               self._least_capacity(axis[0].strips, axis=True))
                 axis[0].bands = self._pack(axis[0].strips, capacity, axis=True)
                 axis[0].used = self._arrange(axis[0].bands, axis=True)
             self._columns_x(level, centre, paired, left, right)
