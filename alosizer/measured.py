@@ -86,6 +86,12 @@ def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_
     if run_values is not None:
         source = f"the rows of a signoff run of {config}, read from {run_values}"
     if extracted:
+        # the wiring of the same extraction as the benches ran on (the configuration's parasitics); other
+        # runs, such as the paired-node test's rc extraction, leave their own netlist at the same path
+        command = ["signoff", "extract", config, cell]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if result.returncode != 0:
+            raise MeasuredError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         nets = ("inp", "inn", "ga", "gb", "fa", "fb", "outp", "outn")
         capacitance = wiring(ROOT / "build" / "extracted" / f"{cell}.spice", nets)
         values["wiring_ff"] = {net: value * 1e15 for net, value in capacitance.items()}

@@ -72,8 +72,12 @@ The benches ``ac``, ``noise``, ``swing`` and ``supply`` are jinja2 templates in
 ``alosizer/templates/benches/``, rendered by ``alosizer/benches.py``; ``alosizer/measure.py`` fits the noise
 density and reads the swing. The thermopile is 84 kOhm in each leg around ``vicm``, and a bench servo of
 ideal elements holds the operating point with a loop gain of about 1e-9 times the DC gain at the 1 mHz
-reading frequency. ``make measured`` runs every bench on the schematic at the four corners with
-``signoff sim`` and writes ``views/sky130/chopper_integrator.measured.toml``, which the sizing report reads.
+reading frequency. The swing bench opens the servo at the balance point and steps the input out on each
+side in a transient that holds each step for 1e6 s, so that each point starts from the one before
+(``doc/layout.rst``, Run times, compares it with a DC sweep). ``make measured`` runs every bench on the
+schematic and on the extracted netlist at the four corners with ``signoff sim`` and writes
+``views/sky130/chopper_integrator.measured.toml`` and ``chopper_integrator.extracted.toml``, which the
+sizing report reads.
 
 The rows on the schematic (``make measured``, the run recorded in that file):
 
@@ -100,7 +104,7 @@ The rows on the schematic (``make measured``, the run recorded in that file):
      - 36.1
    * - swing (Vpp)
      - at least 0.8
-     - 1.13
+     - 1.12
      - 1.04
      - 0.90
      - 1.20

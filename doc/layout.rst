@@ -300,19 +300,71 @@ The specification's rows on the ``"c"`` netlist, from the full run (``make signo
      - about 108 core-seconds (all 40 in about 12 minutes on six cores)
    * - ``swing``
      - four corners
-     - past signoff's 30 minutes at every corner (1115 to 1361 gmin ramps when stopped); the bench now
-       allows 60 minutes
+     - with the DC sweep of that run, past signoff's 30 minutes at every corner (1115 to 1361 gmin ramps
+       when stopped); with the present transient sweep, all four corners in 99 s together with ``ac``,
+       ``noise`` and ``supply`` (``alosizer measured --kit sky130 --extracted`` with ``taskset -c 0-5``,
+       2026-12-22)
    * - ``ac``, ``noise``, ``supply``
      - four corners, and 40 mismatch samples of ``ac`` for the stretch rows
      - seconds each
 
-The swing bench sweeps the open-loop integrator point by point in DC. With the kit's ``hs``
-compatibility mode, which signoff sets (``ngbehavior=hsa``), nearly every point of that sweep needs a
+The swing bench first swept the open-loop integrator point by point with ``.dc``. With the kit's ``hs``
+compatibility mode, which signoff sets (``ngbehavior=hsa``), nearly every point of that sweep needed a
 gmin ramp, on the schematic too (483 s at tt) and with either solver; without that mode the same deck
 and netlist ran in 27 s with 7 ramps in all (runs outside signoff, 2026-12-22). With the ``hs`` mode set
-alone the sweep was slow and with ``a`` alone it was not; the cause in the mode was not found. On two
-cores the swing's four corners alone take about an hour and the offset row about 36 minutes, so CI
-runs neither.
+alone the sweep was slow and with ``a`` alone it was not; the cause in the mode was not found. In
+ngspice's source a DC sweep starts every point from a cold operating point in that mode, which fits what
+was seen: on the extracted netlist one corner took 2520 s even with a ``.nodeset`` of every net.
+
+The bench now steps the input in a transient instead: a ``pwl`` source with a breakpoint at every step
+holds each of the 650 steps a side for 1e6 s, with ``method=gear`` and truncation limits loose enough
+(``trtol=1e6``, ``chgtol=1``) that each step takes the whole hold, and ``linearize`` reads the outputs at
+the breakpoints. Every time constant of the block is far shorter than the hold, so each point is the
+operating point reached from the point before, and no gmin ramp is needed. The transient's own operating
+point opens the servo: its capacitor starts at zero, as in the DC sweep. The two sweeps on the same
+netlists (DC sweep from ``alosizer measured`` and the extracted signoff run of 2026-12-22, transient from
+``make measured`` of 2026-12-22, and single runs outside signoff of the decks that signoff wrote, with
+only the hold changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, corner
+     - DC sweep (V)
+     - Transient, hold 1e4 s
+     - Transient, hold 1e6 s (the bench)
+   * - schematic, tt_27_1v80
+     - 1.12724
+     - 1.12804
+     - 1.12445
+   * - schematic, ss_m40_1v62
+     - 1.04471
+     - 1.04391
+     - 1.04182
+   * - schematic, ff_50_1v62
+     - 0.89713
+     -
+     - 0.89619
+   * - schematic, ff_50_1v98
+     - 1.19732
+     - 1.19950 (a deck written by hand with the bench's circuit, sweep and corner header)
+     - 1.19731
+   * - extracted, ff_50_1v98
+     - 1.171
+     -
+     - 1.17112
+
+The sweeps agree within 0.3 % (3 mV), about what ngspice's relative tolerance of 1e-3 leaves on a 1 V
+output at the points from which the swing's 6 dB gain drop is read; the hold makes no steady
+difference (1e4 s is above the DC sweep at tt and below it at ss). With the transient the schematic's
+four corners take 36 s in all (``signoff sim ... swing --schematic --samples 0``, three cores) and the
+extracted netlist's 234 s (``signoff sim signoff/integrator_sky130.toml swing --samples 0``, three cores,
+both 2026-12-22). The extracted swing reads 1.105, 1.026, 0.869 and 1.171 V, 0.02 to 0.03 V under the
+schematic's; the extracted gain at the balance point equals the schematic's to 1e-4 dB, as a
+capacitance-only netlist must at DC, and what moves the ends of the swing was not traced.
+
+On two cores the offset row alone takes about 36 minutes (40 runs of about 108 core-seconds), so CI
+runs no specification row.
 
 Paired nodes after extraction
 -----------------------------

@@ -194,6 +194,21 @@ def test_swing_over_gain_and_offset(kit, tmp_path, gain_db, offset):
     assert float(found.group(1)) == pytest.approx(swing_of_tanh(0.5), rel=0.005)
 
 
+def test_swing_pwl_holds_each_step(kit):
+    text = benches.render_text(kit, "swing")
+    body = text.split("vx x 0 dc 0 pwl(\n", 1)[1].split("+ )\n", 1)[0]
+    numbers = [float(value) for line in body.splitlines() for value in line.removeprefix("+ ").split()]
+    times, xs = np.array(numbers[0::2]), np.array(numbers[1::2])
+    steps = round(benches.SWING_STOP / benches.SWING_STEP)
+    assert len(times) == len(xs) == steps + 1
+    assert times == pytest.approx(np.arange(steps + 1) * benches.SWING_HOLD, rel=1e-12)
+    assert xs == pytest.approx(np.arange(steps + 1) * benches.SWING_STEP, rel=1e-9, abs=1e-12)
+    assert xs[-1] == pytest.approx(benches.SWING_STOP)
+    # each transient ends on the last step, read at every hold
+    tran = f"tran {benches.SWING_HOLD:.10g} {steps * benches.SWING_HOLD:.10g} 0 {benches.SWING_HOLD:.10g}\n"
+    assert text.count(tran) == 2
+
+
 def test_swing_fails_where_the_output_never_compresses(kit, tmp_path):
     _, folder = simulate(kit, tmp_path, "swing", standin(vsat=1000.0))
     result = post(folder, "swing")

@@ -71,26 +71,39 @@ Raw offset sigma (unchopped): 0.58 mV, 3 sigma 1.73 mV.
 ## Simulated
 
 Schematic: signoff sim signoff/integrator_sky130.toml BENCH --schematic --samples 0 for BENCH in ac, noise, swing, supply, at every corner of the locked file.
-After extraction: not simulated yet.
+After extraction: signoff sim signoff/integrator_sky130.toml BENCH --samples 0 for BENCH in ac, noise, swing, supply, at every corner of the locked file.
 
 | Row | Corner | Predicted | Schematic | Difference | After extraction |
 |---|---|---|---|---|---|
-| gain (dB) | tt_27_1v80 | 101.9 | 100.7 | -1.1% |  |
-| gain (dB) | ss_m40_1v62 | 102.6 | 99.1 | -3.5% |  |
-| gain (dB) | ff_50_1v62 | 101.2 | 99.7 | -1.5% |  |
-| gain (dB) | ff_50_1v98 | 101.3 | 100.7 | -0.6% |  |
-| noise (nV/rtHz) | tt_27_1v80 | 31.2 | 33.6 | +7.7% |  |
-| noise (nV/rtHz) | ss_m40_1v62 | 23.2 | 25.9 | +11.7% |  |
-| noise (nV/rtHz) | ff_50_1v62 | 34.2 | 36.8 | +7.6% |  |
-| noise (nV/rtHz) | ff_50_1v98 | 34.0 | 36.1 | +6.3% |  |
-| swing (V) | tt_27_1v80 | 1.31 | 1.13 | -13.9% |  |
-| swing (V) | ss_m40_1v62 | 1.17 | 1.04 | -10.8% |  |
-| swing (V) | ff_50_1v62 | 0.75 | 0.90 | +19.1% |  |
-| swing (V) | ff_50_1v98 | 1.23 | 1.20 | -3.0% |  |
-| supply (uA) | tt_27_1v80 | 25.0 | 24.6 | -1.7% |  |
-| supply (uA) | ss_m40_1v62 | 25.0 | 24.1 | -3.6% |  |
-| supply (uA) | ff_50_1v62 | 25.0 | 24.6 | -1.6% |  |
-| supply (uA) | ff_50_1v98 | 25.0 | 24.7 | -1.0% |  |
+| gain (dB) | tt_27_1v80 | 101.9 | 100.7 | -1.1% | 100.7 |
+| gain (dB) | ss_m40_1v62 | 102.6 | 99.1 | -3.5% | 99.1 |
+| gain (dB) | ff_50_1v62 | 101.2 | 99.7 | -1.5% | 99.7 |
+| gain (dB) | ff_50_1v98 | 101.3 | 100.7 | -0.6% | 100.7 |
+| noise (nV/rtHz) | tt_27_1v80 | 31.2 | 33.6 | +7.7% | 33.8 |
+| noise (nV/rtHz) | ss_m40_1v62 | 23.2 | 25.9 | +11.7% | 26.0 |
+| noise (nV/rtHz) | ff_50_1v62 | 34.2 | 36.8 | +7.6% | 37.0 |
+| noise (nV/rtHz) | ff_50_1v98 | 34.0 | 36.1 | +6.3% | 36.3 |
+| swing (V) | tt_27_1v80 | 1.31 | 1.12 | -14.2% | 1.10 |
+| swing (V) | ss_m40_1v62 | 1.17 | 1.04 | -11.0% | 1.03 |
+| swing (V) | ff_50_1v62 | 0.75 | 0.90 | +19.0% | 0.87 |
+| swing (V) | ff_50_1v98 | 1.23 | 1.20 | -3.0% | 1.17 |
+| supply (uA) | tt_27_1v80 | 25.0 | 24.6 | -1.7% | 24.6 |
+| supply (uA) | ss_m40_1v62 | 25.0 | 24.1 | -3.6% | 24.1 |
+| supply (uA) | ff_50_1v62 | 25.0 | 24.6 | -1.6% | 24.6 |
+| supply (uA) | ff_50_1v98 | 25.0 | 24.7 | -1.0% | 24.7 |
+
+Wiring capacitance of the extracted layout, from each net (with its rc pieces) to every other net, MIM devices left out (fF):
+
+| Net | fF |
+|---|---|
+| inp | 0.8 |
+| inn | 0.8 |
+| ga | 280.5 |
+| gb | 279.2 |
+| fa | 175.4 |
+| fb | 172.4 |
+| outp | 2761.3 |
+| outn | 2759.4 |
 
 ## Missed
 
