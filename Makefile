@@ -10,7 +10,7 @@ DESIGNS := $(wildcard designs/*.toml) $(wildcard views/$(KIT)/*.toml)
 SOURCES := $(shell find alosizer -name '*.py' -o -name '*.toml')
 CONFIGS := signoff/integrator_sky130.toml
 
-.PHONY: all views characterise measured test pytest signoff signoff-full pending clean
+.PHONY: all views characterise measured test pytest signoff signoff-release pending clean
 
 all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice) build/$(KIT)/$(BLOCK)/$(BLOCK).spice
 
@@ -53,15 +53,14 @@ measured: all
 pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
 
-# CI's hour on two cores holds the drawn and project checks; the specification's rows on the block's
-# extracted netlist take more than an hour there (doc/layout.rst, Run times), so signoff-full runs every check
-SIGNOFF_CI := lock,rebuilt,drc,lvs,pex,faults
-
+# CI's run: every check, the offset row's 40 transient runs on the extracted netlist included; the two
+# faults of the offset row add 40 such runs each, past CI's hour on two cores, so they run only in
+# signoff-release (doc/layout.rst, Run times)
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config --only $(SIGNOFF_CI) || exit 1; done
-
-signoff-full: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+signoff-release: all
+	for config in $(CONFIGS); do signoff run $$config --release || exit 1; done
 
 pending:
 	@echo "open rows of signoff/pending:"

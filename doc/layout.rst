@@ -193,13 +193,16 @@ Sign-off
 
 ``signoff/integrator_sky130.toml`` holds the block as one cell with its layout, on the capacitance-only
 extraction (``parasitics = "c"``), and the benches ``ac``, ``noise``, ``swing``, ``supply`` and
-``offset``. ``make signoff-full`` runs every check; ``make test``, and so CI, runs only ``lock``,
-``rebuilt``, ``drc``, ``lvs``, ``pex`` and ``faults`` (a PARTIAL run, no sign-off), because the
-specification's rows on the extracted netlist take more than CI's hour on two cores (Run times).
+``offset``. ``make signoff``, which ``make test`` and so CI runs, runs every check with the fault
+``other_kit_table``; ``make signoff-release`` adds the two offset faults, which run only with
+``--release`` (Run times).
 
-The full run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml``, 2673 s,
-verdict FAIL because the swing runs passed signoff's 30 minutes): DRC, LVS and extraction pass on the
-block and the three cells, the block's area is 68211 um2 (over the 50000 um2 row, pending), and on the
+The release run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml --release
+-v``, in a clean clone of the design with the transient swing bench, 1189 s; verdict FAIL, because the
+pending list of that clone still held the swing row, which the run found met, and two faults survive,
+as ``doc/offset_study.rst``, Planted faults, says): DRC, LVS and extraction pass on the block and the
+three cells, the faults check catches ``swapped_chopper_phases`` and not ``half_input_pair`` or
+``other_kit_table``, the block's area is 68211 um2 (over the 50000 um2 row, pending), and on the
 extracted netlist:
 
 .. list-table::
@@ -224,10 +227,10 @@ extracted netlist:
      - 36.26
      - at most 40
    * - ``swing.vpp``
-     - no value
-     - no value
-     - no value
-     - no value
+     - 1.105
+     - 1.026
+     - 0.869
+     - 1.171
      - at least 0.8
    * - ``supply.idd_ua``
      - 24.57
@@ -242,8 +245,10 @@ extracted netlist:
      -
      - within 10
 
-On the schematic (``alosizer measured``, 2026-12-22) the swing reads 1.127, 1.045, 0.897 and 1.197 V.
-The stretch rows: CMRR met (83.4 dB at worst), PSRR missed in one of 40 samples (76.5 dB).
+Every row but the area is met. On the schematic (``make measured``, 2026-12-22) the swing reads 1.124,
+1.042, 0.896 and 1.197 V. The stretch rows: CMRR met (83.4 dB at worst), PSRR missed in one of 40
+samples (76.5 dB). The full run of 2026-12-22 before it, with the DC swing sweep, read the same gain,
+noise, supply and offset and no swing (its sweeps passed signoff's 30 minutes).
 
 Why not rc
 ~~~~~~~~~~
@@ -286,7 +291,7 @@ two-core job beside it for the first minutes): install 53 s, characterise 215 s,
 450 s, signoff's drawn and project checks 48 s (lock 1 s, rebuilt 1 s, DRC 16 s, LVS 17 s, extraction
 17 s, the ``other_kit_table`` fault 30 s), 832 s in all.
 
-The specification's rows on the ``"c"`` netlist, from the full run (``make signoff-full`` with
+The specification's rows on the ``"c"`` netlist, from the full run (``signoff run`` with
 ``taskset -c 2-7``, six cores shared with other work):
 
 .. list-table::
@@ -363,8 +368,10 @@ both 2026-12-22). The extracted swing reads 1.105, 1.026, 0.869 and 1.171 V, 0.0
 schematic's; the extracted gain at the balance point equals the schematic's to 1e-4 dB, as a
 capacitance-only netlist must at DC, and what moves the ends of the swing was not traced.
 
-On two cores the offset row alone takes about 36 minutes (40 runs of about 108 core-seconds), so CI
-runs no specification row.
+On two cores the offset row's 40 runs take 792 s (``taskset -c 0,1 signoff sim
+signoff/integrator_sky130.toml offset -j 2``, 2026-12-22), and each offset fault as long again, so CI
+runs every row and the fault ``other_kit_table``, and the two offset faults only run with
+``--release``.
 
 Paired nodes after extraction
 -----------------------------

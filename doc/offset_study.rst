@@ -291,7 +291,7 @@ by ``clk`` and its one-inverter complement) and the bench's earlier form.
      - -0.070
      - 1.182
      - 3.62
-   * - ``signoff run signoff/integrator_sky130.toml`` (``make signoff-full``, 2026-12-22): the extracted
+   * - ``signoff run signoff/integrator_sky130.toml`` (the full run of 2026-12-22, and the release run of the same day with the same figures): the extracted
        netlist (``parasitics = "c"``)
      - 40
      - 0.061
@@ -410,56 +410,73 @@ Planted faults
 
 The three faults of the specification are ``[[fault]]`` entries of ``signoff/integrator_sky130.toml``
 with patches in ``tests/faults/``. ``other_kit_table`` runs in every signoff run that holds the
-``faults`` check, CI's included. ``half_input_pair`` and ``swapped_chopper_phases`` fail the offset row,
-each by its 40 transient runs on the extracted netlist, which is about as long as the row itself, so
-their entries carry ``release = true`` and run only with ``signoff run --release``; no release run has
-been made, so neither has been judged by signoff on the present design. The figures below were found
-with the first divider and the bench's earlier form; each fault was also built in a copy of the project
-with ``alosizer build --kit sky130 --cell chopper_integrator``, outside signoff, and
-``other_kit_table`` again on the present sources (2026-12-22), with the same result.
+``faults`` check, CI's included. ``half_input_pair`` and ``swapped_chopper_phases`` are judged by the
+offset row, each by its 40 transient runs on the extracted netlist, so their entries carry
+``release = true`` and run only with ``signoff run --release`` (Run time below). All three were judged
+in the release run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml --release
+-v`` in a clean clone of the design with the transient swing bench, 1189 s, verdict FAIL because the
+pending list then still held the swing row and because two faults survive; the faults check took 824 s):
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Must fail
-     - Seen
+     - Seen in the release run
    * - ``swapped_chopper_phases``
      - ``spec:offset``
-     - builds; the bench runs into the clamp on every run tried (no mismatch, either sign), so the row
-       fails with 1000 uV
+     - caught: every one of the 40 samples runs into the bench's 1 mV clamp with one sign or the other,
+       and the row reads 3038 uV (abs(mean) + 3 sigma)
    * - ``half_input_pair``
      - ``spec:offset``
-     - builds (pair fingers 5 um instead of 10 um); over the 40 seeds of the ``mult=`` run the row's
-       figure is 378.1 uV, because sample 11 fails as it does without the fault (339.1 uV); the other 39
-       samples move by 0.043 uV at most (0.589 uV against 0.596 uV), so the fault survives
+     - survives: the row reads 0.99 uV (mean 0.143 uV, sigma 0.282 uV) against 0.71 uV (mean 0.061 uV,
+       sigma 0.218 uV) without the fault, under the 10 uV row
    * - ``other_kit_table``
      - ``spec:gain``
-     - the sizer writes its design (it lists that the tables are SG13G2's and that lookups past their
-       grid were taken at its edge), then the layout generator stops: "a finger of MQR2_0 does not fit a
-       band of 12.2 um"; nothing is built
+     - survives: the sizer writes its design from the SG13G2 tables (it lists that the tables are
+       SG13G2's and that lookups past their grid were taken at its edge), the generator lays it out
+       (``cascode_n`` 10 x 505 fingers), and the extracted gain reads 94.84, 95.40, 94.19 and 94.60 dB at
+       tt, ss, ff 1.62 V and ff 1.98 V, against 99.05 to 100.74 dB without the fault and the 70 dB row
 
 Halving the input pair raises the sizer's raw offset sigma from 0.578 mV to 0.61 mV only, because the
 sinks and loads dominate it, and the raw offset is chopped away in any case (a 1 mV source behind the
 input chopper moved the reading by 0.001 uV). The residual terms do not involve the pair's area, so the
-fault cannot fail the row on this design, as the design review expected (finding R8). The other kit's
-tables make the sizer predict 77.3 to 89.4 dB of gain over the four corners, over the 70 dB row, as finding R7
-expected for SKY130; the fault cannot show until its layout builds.
+fault cannot fail the row on this design, as the design review expected (finding R8); the 29 % rise of
+the residual's sigma was not traced to a term (the pair's narrower fingers change its gate and overlap
+capacitance, which the input chopper's charge terms see, but no term was run on its own with the fault).
+
+The other kit's tables make the sizer predict 77.3 to 89.4 dB over the four corners (``alosizer build``
+with the patch applied in a copy, 2026-12-22), over the 70 dB row, as finding R7 expected for SKY130.
+On SKY130's models the design that it writes reads 94.19 to 95.40 dB, 3.7 to 6.1 dB under the design
+without the fault: the SG13G2 tables predict less gain for this design than SKY130's models give it, and
+the row's lower limit lies about 29 dB under the design's gain, so sizes moved by the difference between
+the two kits' tables do not reach it. The design is not weakened to catch it, and the row
+``integrator_sky130:faults:other_kit_table`` stays in ``signoff/pending`` with these figures.
+``half_input_pair`` stays there too, under the project's key
+``alosizer:faults:integrator_sky130/half_input_pair`` with a reason that starts with 'tool:': in a run
+without ``--release``, which does not plant the release-only fault, signoff asks to remove an
+``integrator_sky130:faults:half_input_pair`` row because nothing fails under it (``signoff run
+signoff/integrator_sky130.toml --only faults``, 2026-12-22), and CI's run would fail on it; a release
+run fails while any row is pending, so the row's key changes no verdict there.
 
 The patch of ``half_input_pair`` halves the finger width and keeps the finger count, because the layout
-generator asks for an even count of pair fingers and 50 halved is 25.
+generator asks for an even count of pair fingers and 50 halved is 25. Before the layout generator learnt
+to widen a band to its widest strip's shortest piece (2026-12-22), ``other_kit_table`` stopped in the
+generator ("a finger of MQR2_0 does not fit a band of 12.2 um"), and nothing was built.
 
 Run time
 --------
 
-In the full signoff run of 2026-12-22 (``taskset -c 2-7``, six cores shared with other work) the 40
-offset runs on the extracted netlist took about 12 minutes, 108 core-seconds a run; on the schematic a
-run takes 26000 to 30000 Newton iterations, 20 to 40 seconds on one core. On two cores the 40 extracted
-runs alone take about 36 minutes, and each offset fault as long again, so CI, which has 60 minutes on
-two cores for everything, runs neither (``make test`` runs signoff's drawn and project checks only).
-The extracted netlist holds 697 devices (136 of them dummies, 32 MIM units) against the schematic's
-fingers drawn as ``m=``; with the bench's earlier form a run took 122 and 142 s there, two at a time on
-two cores, against 21.7 and 23.3 s on the schematic on one core.
+With the present bench the 40 offset runs on the extracted netlist took 792 s on two cores
+(``taskset -c 0,1 signoff sim signoff/integrator_sky130.toml offset -j 2``, 2026-12-22, beside the
+release run on six other cores), about 40 core-seconds a run; the spec check of the release run, the
+offset's 40 runs with the other rows, took 364 s on six cores. The full run of 2026-12-22 had read about
+108 core-seconds a run, on six cores that the swing's DC sweeps shared. Each offset fault runs as long
+again as the row (773 s for ``half_input_pair`` at two cores in the release run), so CI's hour on two
+cores holds the offset row and ``other_kit_table`` but not the two offset faults, which run only with
+``--release`` (``doc/layout.rst``, Run times). On the schematic a run takes 26000 to 30000 Newton
+iterations, 20 to 40 seconds on one core. The extracted netlist holds 697 devices (136 of them
+dummies, 32 MIM units) against the schematic's fingers drawn as ``m=``.
 
 Open points
 -----------
@@ -470,4 +487,3 @@ Open points
 - The sizer's cascode term overstates the simulated one about three times (R2, a listed miss), so the
   nmos cascodes (62 fingers of 10 um by 2 um a side) are larger than the offset row needs.
 - The isolated terms above were run with the bench's earlier form and the first divider.
-- The two offset faults have not been run by signoff on the present design (no release run).

@@ -19,7 +19,7 @@ On a fresh machine, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | characterises both kits and builds the default kit's cells (SKY130) into `build/sky130/CELL/`: the three drawn cells' `CELL.gds`, `CELL.sch`, `CELL.spice`, and the integrator's schematic, netlist, benches and sizing report |
-| `make test` | builds, characterises both kits, runs pytest, runs `signoff run --only lock,rebuilt,drc,lvs,pex,faults` on every configuration and prints `signoff/pending` |
+| `make test` | builds, characterises both kits, runs pytest, runs `signoff run` (every check but the two release-only faults) on every configuration and prints `signoff/pending` |
 
 On first use `make` creates a virtual environment in `.venv/` from the machine's `python3` and installs the project with the packages of `pyproject.toml` into it, so both commands work where the system interpreter is externally managed. The EDA tools are the machine's: xschem, Magic, Netgen, KLayout, ngspice and `signoff`. `.ci/run` installs `python3-venv` where it is missing and runs `make test` with the time of each stage.
 
@@ -27,11 +27,11 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 
 `.venv/bin/python -m alosizer loop --kit KIT [--study]` runs the behavioural model of the thermal sigma-delta loop with the integrator's budget figures, and the study that chose C_int and the gain target in `designs/` (`doc/loop_model.rst`).
 
-`.venv/bin/python -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells; `--cell chopper_integrator` sizes the integrator and writes its schematic, netlist, benches and sizing report. `make measured` runs the integrator's benches on its schematic and on its extracted netlist at every corner with `signoff sim` and records the figures in `views/sky130/chopper_integrator.measured.toml` and `views/sky130/chopper_integrator.extracted.toml`, which the sizing report shows next to the predictions; run `make views` after it. `.venv/bin/python -m alosizer measured --kit sky130 --extracted --from build/signoff/integrator_sky130/spec/values.csv` reads the extracted figures from the last `make signoff-full` instead of simulating them again. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics and the sizing report to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
+`.venv/bin/python -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells; `--cell chopper_integrator` sizes the integrator and writes its schematic, netlist, benches and sizing report. `make measured` runs the integrator's benches on its schematic and on its extracted netlist at every corner with `signoff sim` and records the figures in `views/sky130/chopper_integrator.measured.toml` and `views/sky130/chopper_integrator.extracted.toml`, which the sizing report shows next to the predictions; run `make views` after it. `.venv/bin/python -m alosizer measured --kit sky130 --extracted --from build/signoff/integrator_sky130/spec/values.csv` reads the extracted figures from the last `make signoff` instead of simulating them again. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics and the sizing report to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
 
 ## Sign-off
 
-`signoff` is the project's sign-off command and a tool that the project needs (`signoff help`). `make test`, which CI runs, holds signoff to its drawn and project checks (`--only`, a run that signoff calls PARTIAL, no sign-off): the specification's rows on the integrator's extracted netlist take more than an hour on two cores, CI's machine (`doc/layout.rst`, Run times). `make signoff-full` runs every check; its last run and its figures are in `doc/layout.rst`. `signoff run signoff/integrator_sky130.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on the three cells and the whole integrator, and the specification rows of the locked `signoff/integrator_sky130.limits.toml`, the offset row included (40 transient runs), on the integrator's extracted netlist. The two planted faults of the offset row run only with `--release`, because each adds 40 such runs; the third runs in every run. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason. The integrator's rows are judged on its capacitance-only extraction (`parasitics = "c"`): signoff's rc netlist of the block makes each Newton iteration about 70 times dearer, which would stretch the offset row's 40 runs to hours; `doc/layout.rst` compares the rows on both extractions.
+`signoff` is the project's sign-off command and a tool that the project needs (`signoff help`). `make test`, which CI runs, runs `signoff run` on every configuration (`make signoff`), and `make signoff-release` runs `signoff run --release`, which adds the two release-only faults; the last runs, their figures and their times on two cores are in `doc/layout.rst` (Sign-off, Run times). `signoff run signoff/integrator_sky130.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on the three cells and the whole integrator, and the specification rows of the locked `signoff/integrator_sky130.limits.toml`, the offset row included (40 transient runs), on the integrator's extracted netlist. The two planted faults of the offset row run only with `--release`, because each adds 40 such runs, which would take CI past its hour on two cores; the third runs in every run. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason. The integrator's rows are judged on its capacitance-only extraction (`parasitics = "c"`): signoff's rc netlist of the block makes each Newton iteration about 70 times dearer, which would stretch the offset row's 40 runs to hours; `doc/layout.rst` compares the rows on both extractions.
 
 ## Layout
 
