@@ -54,7 +54,10 @@ def build_integrator(kit, out="build", views=ROOT / "views"):
                     "c_int_units_that_fit": fit.largest, "fits": fit.fits},
          "figures": {name: {key: value for key, value in figure.items() if isinstance(value, float)}
                      for name, figure in figures.items()}}, indent=1) + "\n")
-    benches.render(kit, folder / "benches", ibias=design.choices["ibias_ua"] * 1e-6, extra=nodesets(kit))
+    # the offset bench's servo from this sizing, so that the benches do not size the design again
+    servo = benches.servo_from_sizing(kit, design, figures, offset)
+    benches.render(kit, folder / "benches", servo=servo, ibias=design.choices["ibias_ua"] * 1e-6,
+                   extra=nodesets(kit))
     others = []
     for name in ("sg13g2",) if kit.name != "sg13g2" else ():
         other = load_kit(name)
