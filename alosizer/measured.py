@@ -69,9 +69,11 @@ def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_
     config = config or f"signoff/integrator_{kit_name}.toml"
     netlist = [] if extracted else ["--schematic"]
     values = {}
+    simulated = ROWS
     if run_values is not None:
         values.update(read_values(run_values, [row for rows in ROWS.values() for row in rows], corners))
-    for bench, rows in ({} if run_values is not None else ROWS).items():
+        simulated = {}
+    for bench, rows in simulated.items():
         command = ["signoff", "sim", config, bench, *netlist, "--samples", "0"]
         # signoff sim exits non-zero on a missed row too, so a run counts once every row and corner has its value
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
