@@ -54,8 +54,8 @@ pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
 
 # CI's run: every check, the offset row's 40 transient runs on the extracted netlist included, and the
-# faults but half_input_pair, whose 40 more runs would bring CI near its hour on two cores; it runs in
-# signoff-release (doc/layout.rst, Run times)
+# fault other_kit_table; the two offset faults add 40 such runs each and run only in signoff-release
+# (doc/layout.rst, Run times)
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

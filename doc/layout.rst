@@ -194,8 +194,8 @@ Sign-off
 ``signoff/integrator_sky130.toml`` holds the block as one cell with its layout, on the capacitance-only
 extraction (``parasitics = "c"``), and the benches ``ac``, ``noise``, ``swing``, ``supply`` and
 ``offset``. ``make signoff``, which ``make test`` and so CI runs, runs every check with the fault
-``other_kit_table`` and ``swapped_chopper_phases``; ``make signoff-release`` adds ``half_input_pair``,
-which runs only with ``--release`` (Run times).
+``other_kit_table``; ``make signoff-release`` adds the two offset faults, ``half_input_pair`` and
+``swapped_chopper_phases``, which run only with ``--release`` (Run times).
 
 The release run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml --release
 -v``, in a clean clone of the design with the transient swing bench, 1189 s; verdict FAIL, because the
@@ -370,8 +370,8 @@ capacitance-only netlist must at DC, and what moves the ends of the swing was no
 
 On two cores the offset row's 40 runs take 792 s (``taskset -c 0,1 signoff sim
 signoff/integrator_sky130.toml offset -j 2``, 2026-12-22), and each offset fault as long again, so CI
-runs every row, ``other_kit_table`` and ``swapped_chopper_phases``, and ``half_input_pair`` only runs
-with ``--release`` (the stage times are at the head of this section).
+runs every row and ``other_kit_table``, and the two offset faults run only with ``--release`` (the
+stage times are at the head of this section).
 
 Paired nodes after extraction
 -----------------------------

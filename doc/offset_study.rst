@@ -411,10 +411,10 @@ Planted faults
 The three faults of the specification are ``[[fault]]`` entries of ``signoff/integrator_sky130.toml``
 with patches in ``tests/faults/``. ``other_kit_table`` runs in every signoff run that holds the
 ``faults`` check, CI's included. ``half_input_pair`` and ``swapped_chopper_phases`` are judged by the
-offset row, each by its 40 transient runs on the extracted netlist; CI's hour on two cores holds one of
-them, so ``swapped_chopper_phases``, which the row catches, runs in every run too, and
-``half_input_pair``, which survives, carries ``release = true`` and runs only with ``signoff run
---release`` (Run time below). All three were judged
+offset row, each by its 40 transient runs on the extracted netlist, so their entries carry
+``release = true`` and run only with ``signoff run --release`` (Run time below); the bench test
+``test_swapped_output_phases_print_the_clamp`` (``tests/test_offset.py``) runs the output choppers'
+phases swapped on the schematic without mismatch in every pytest, and reads the clamp. All three were judged
 in the release run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml --release
 -v`` in a clean clone of the design with the transient swing bench, 1189 s, verdict FAIL because the
 pending list then still held the swing row and because two faults survive; the faults check took 824 s):
@@ -475,9 +475,10 @@ release run on six other cores), about 40 core-seconds a run; the spec check of 
 offset's 40 runs with the other rows, took 364 s on six cores. The full run of 2026-12-22 had read about
 108 core-seconds a run, on six cores that the swing's DC sweeps shared. Each offset fault runs as long
 again as the row (773 s for ``half_input_pair`` and 788 s for ``swapped_chopper_phases`` at two cores
-each in the release run), so CI's hour on two cores holds the offset row, ``other_kit_table`` and
-``swapped_chopper_phases``, and ``half_input_pair`` runs only with ``--release`` (``doc/layout.rst``,
-Run times). On the schematic a run takes 26000 to 30000 Newton
+each in the release run). With ``swapped_chopper_phases`` in every run, CI took 2890 s on two cores,
+its faults check 1549 s, because signoff gave each of the two faults one core (``.ci/run`` on a clean
+clone with ``taskset -c 0,1``, 2026-12-22); that is too near CI's hour for a slower two-core machine, so
+both offset faults run only with ``--release`` (``doc/layout.rst``, Run times). On the schematic a run takes 26000 to 30000 Newton
 iterations, 20 to 40 seconds on one core. The extracted netlist holds 697 devices (136 of them
 dummies, 32 MIM units) against the schematic's fingers drawn as ``m=``.
 

@@ -19,7 +19,7 @@ On a fresh machine, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | characterises both kits and builds the default kit's cells (SKY130) into `build/sky130/CELL/`: the three drawn cells' `CELL.gds`, `CELL.sch`, `CELL.spice`, and the integrator's schematic, netlist, benches and sizing report |
-| `make test` | builds, characterises both kits, runs pytest, runs `signoff run` (every check, and every planted fault but the release-only `half_input_pair`) on every configuration and prints `signoff/pending` |
+| `make test` | builds, characterises both kits, runs pytest, runs `signoff run` (every check, and the planted fault `other_kit_table`) on every configuration and prints `signoff/pending` |
 
 On first use `make` creates a virtual environment in `.venv/` from the machine's `python3` and installs the project with the packages of `pyproject.toml` into it, so both commands work where the system interpreter is externally managed. The EDA tools are the machine's: xschem, Magic, Netgen, KLayout, ngspice and `signoff`. `.ci/run` installs `python3-venv` where it is missing and runs `make test` with the time of each stage.
 
@@ -31,7 +31,7 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 
 ## Sign-off
 
-`signoff` is the project's sign-off command and a tool that the project needs (`signoff help`). `make test`, which CI runs, runs `signoff run` on every configuration (`make signoff`), and `make signoff-release` runs `signoff run --release`, which adds the release-only fault `half_input_pair`; the last runs, their figures and their times on two cores are in `doc/layout.rst` (Sign-off, Run times). `signoff run signoff/integrator_sky130.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on the three cells and the whole integrator, and the specification rows of the locked `signoff/integrator_sky130.limits.toml`, the offset row included (40 transient runs), on the integrator's extracted netlist. Each planted fault of the offset row adds 40 such runs: `swapped_chopper_phases` runs in every run, and `half_input_pair` only with `--release`, because with both CI would come near its hour on two cores; `other_kit_table` runs in every run. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason. The integrator's rows are judged on its capacitance-only extraction (`parasitics = "c"`): signoff's rc netlist of the block makes each Newton iteration about 70 times dearer, which would stretch the offset row's 40 runs to hours; `doc/layout.rst` compares the rows on both extractions.
+`signoff` is the project's sign-off command and a tool that the project needs (`signoff help`). `make test`, which CI runs, runs `signoff run` on every configuration (`make signoff`), and `make signoff-release` runs `signoff run --release`, which adds the two release-only faults of the offset row; the last runs, their figures and their times on two cores are in `doc/layout.rst` (Sign-off, Run times). `signoff run signoff/integrator_sky130.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on the three cells and the whole integrator, and the specification rows of the locked `signoff/integrator_sky130.limits.toml`, the offset row included (40 transient runs), on the integrator's extracted netlist. Each planted fault of the offset row adds 40 such runs, so both run only with `--release`: with `swapped_chopper_phases` in, CI took 48 minutes on two cores, too near its hour; `other_kit_table` runs in every run. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason. The integrator's rows are judged on its capacitance-only extraction (`parasitics = "c"`): signoff's rc netlist of the block makes each Newton iteration about 70 times dearer, which would stretch the offset row's 40 runs to hours; `doc/layout.rst` compares the rows on both extractions.
 
 ## Layout
 
