@@ -286,10 +286,45 @@ two seeds (``doc/offset_study.rst``, Monte Carlo).
 Run times
 ---------
 
-Measured on 2026-12-22. CI's ``.ci/run`` on a clean clone with ``taskset -c 0,1`` (two cores, another
-two-core job beside it for the first minutes): install 53 s, characterise 215 s, build 66 s, pytest
-450 s, signoff's drawn and project checks 48 s (lock 1 s, rebuilt 1 s, DRC 16 s, LVS 17 s, extraction
-17 s, the ``other_kit_table`` fault 30 s), 832 s in all.
+Measured on 2026-12-22, ``.ci/run`` on a clean clone laid beside a copy of ``shared/`` with
+``taskset -c 0,1`` (two cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CI as it is (commit 6762a06)
+     - with ``swapped_chopper_phases`` in every run (commit 2418759)
+   * - install
+     - 19 s
+     - 20 s
+   * - characterise
+     - 112 s
+     - 106 s
+   * - build
+     - 30 s
+     - 23 s
+   * - pytest
+     - 245 s
+     - 218 s
+   * - signoff: lock, rebuilt, DRC, LVS, extraction
+     - 0, 0, 10, 47, 47 s
+     - 0, 0, 8, 7, 7 s
+   * - signoff: spec (every row, the offset's 40 runs included)
+     - 1055 s
+     - 973 s
+   * - signoff: faults
+     - 78 s (``other_kit_table``)
+     - 1549 s (``other_kit_table`` and ``swapped_chopper_phases``, one core each)
+   * - in all
+     - 1540 s
+     - 2890 s
+
+The first column's LVS and extraction ran beside a pytest on six other cores. Both runs ended with
+SIGNOFF OPEN: the area row and the surviving ``other_kit_table`` are pending. With one offset fault in,
+CI took 48 minutes, too near its hour for a slower two-core machine; with both it was not run (signoff
+gives each fault one core, so the two could run side by side in about the same time, but that was not
+measured). Both run only with ``--release``.
 
 The specification's rows on the ``"c"`` netlist, from the full run (``signoff run`` with
 ``taskset -c 2-7``, six cores shared with other work):
