@@ -33,6 +33,7 @@ SWING_STEP = 0.02
 # block, with a breakpoint at each step: every point starts from the one before, where the dc sweep of the
 # extracted netlist started each point cold (doc/layout.rst, Run times)
 SWING_HOLD = 1e6
+SWING_STEPS = round(SWING_STOP / SWING_STEP)
 SWING_POINTS_PER_LINE = 8
 
 # offset: the chopper toggles on each rising clock edge
@@ -156,13 +157,9 @@ def _number(value):
     return f"{value:.10g}" if isinstance(value, float) else value
 
 
-def _swing_steps():
-    return round(SWING_STOP / SWING_STEP)
-
-
 def _swing_pwl():
     """Continuation lines of the sweep's pwl: x rises by one step per hold, with a breakpoint at each step."""
-    pairs = [f"{step * SWING_HOLD:.10g} {step * SWING_STEP:.10g}" for step in range(_swing_steps() + 1)]
+    pairs = [f"{step * SWING_HOLD:.10g} {step * SWING_STEP:.10g}" for step in range(SWING_STEPS + 1)]
     return "\n".join("+ " + " ".join(pairs[start:start + SWING_POINTS_PER_LINE])
                      for start in range(0, len(pairs), SWING_POINTS_PER_LINE))
 
@@ -210,7 +207,7 @@ def _values(kit, ibias=1e-6, extra=(), servo_corner_hz=SERVO_CORNER_HZ, input_uv
         "swing_stop": SWING_STOP,
         "swing_step": SWING_STEP,
         "swing_hold": SWING_HOLD,
-        "swing_stop_time": _swing_steps() * SWING_HOLD,
+        "swing_stop_time": SWING_STEPS * SWING_HOLD,
         "swing_pwl": _swing_pwl(),
         "input": float(input_uv) * 1e-6,
         "periods": periods,

@@ -387,7 +387,7 @@ only the hold changed):
      - 0.89619
    * - schematic, ff_50_1v98
      - 1.19732
-     - 1.19950 (a deck written by hand with the bench's circuit, sweep and corner header)
+     - 1.19950 (a trial deck outside the bench generator, with the bench's circuit, sweep and corner header)
      - 1.19731
    * - extracted, ff_50_1v98
      - 1.171
