@@ -21,7 +21,7 @@ SERVO_LOOP_LIMIT = 0.01
 READ_HZ = 1e-3
 RATIO_CAP_DB = 200.0
 
-NOISE_START_HZ = 10e3
+NOISE_START_HZ = 100.0
 NOISE_STOP_HZ = 100e3
 NOISE_POINTS_PER_DECADE = 20
 
@@ -202,6 +202,7 @@ def _values(kit, ibias=1e-6, extra=(), servo_corner_hz=SERVO_CORNER_HZ, input_uv
         "ratio_floor": 10 ** (-RATIO_CAP_DB / 20),
         "noise_start_hz": NOISE_START_HZ,
         "noise_stop_hz": NOISE_STOP_HZ,
+        "chopper_hz": CLOCK_HZ / 2,
         "noise_points_per_decade": NOISE_POINTS_PER_DECADE,
         "swing_scale": SWING_SCALE,
         "swing_stop": SWING_STOP,

@@ -161,6 +161,8 @@ def measured_command(arguments):
     target, values = measured.measure(kit.name, [corner["name"] for corner in corners(kit)],
                                       extracted=arguments.extracted, run_values=arguments.run_values)
     for row, by_corner in values.items():
+        if row in measured.SHARES:
+            continue
         print(f"{row}: " + ", ".join(f"{corner} {value:.4g}" for corner, value in by_corner.items()))
     print(f"wrote {target}")
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "chopper_integrator"
 ROWS = (("gain", "gain_db", "dB", "{:.1f}"), ("noise", "white_nv", "nV/rtHz", "{:.1f}"),
         ("swing", "swing_vpp", "V", "{:.2f}"), ("supply", "supply_ua", "uA", "{:.1f}"))
+SHARE_SHOWN = 0.001
 
 
 def size_integrator(kit, out="build"):
@@ -148,6 +149,28 @@ def report(kit, design, figures, offset, measured, others, extracted=None):
     lines.append(f"| gain target of the loop study | >= {design.choices['gain_target_db']:g} dB | "
                  + " | ".join("met" if figures[name]["gain_db"] >= design.choices["gain_target_db"] else "missed"
                               for name in names) + " |")
+    lines += [f"| static noise floor, 10 to 100 kHz | | " + " | ".join(f"{figures[name]['floor_nv']:.1f}" for name in names)
+              + " |"]
+    lines += ["", "The noise row is the input density in the band after chopping: the static density folded over the "
+              "odd harmonics k of the 4096 Hz chopper frequency with weights 8 / (pi^2 k^2), to the 21st, and the "
+              "floor beyond. Each device's flicker enters at those harmonics with its table exponent.", ""]
+    shares = measured.get("noise_share", {}).get(names[0], {})
+    parts = measured.get("flicker_part", {}).get(names[0], {})
+    predicted = figures[names[0]]["noise_at_chopper"]
+    total = sum(predicted.values())
+    lines += [f"Share of the output noise power at 4096 Hz, {names[0]}:", "",
+              "| Group | Predicted | Schematic | Flicker part of it (schematic) |", "|---|---|---|---|"]
+    for role in dict.fromkeys([*predicted, *shares]):
+        if role == "other" or role not in predicted and shares.get(role, 0.0) < SHARE_SHOWN:
+            continue
+        guess = f"{predicted[role] / total:.1%}" if role in predicted else ""
+        seen = f"{shares[role]:.1%}" if role in shares else ""
+        flicker = f"{parts[role]:.0%}" if role in parts else ""
+        lines.append(f"| {role} | {guess} | {seen} | {flicker} |")
+    rest = sum(value for role, value in shares.items()
+               if role == "other" or role not in predicted and value < SHARE_SHOWN)
+    if shares:
+        lines.append(f"| every other device | | {rest:.1%} | |")
     lines += ["", "Headroom over the table's saturation voltage (V):", "",
               "| Device | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for device in figures[names[0]]["headroom"]:

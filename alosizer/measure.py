@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,9 @@ WINDOW_SLACK = 1e-3
 MIN_WINDOW_POINTS = 5
 MIN_WHITE_SHARE = 0.10
 MAX_FIT_DEVIATION = 0.10
+LAST_HARMONIC = 21
+DEVICE_NOISE = re.compile(r"onoise\.m\.(\S+?)\.m([a-z0-9_]+)(?:\.(\w+))?")
+DEVICE_SUM_TOLERANCE = 0.02
 
 GAIN_DROP = 10 ** (-6 / 20)
 MIN_SWING_POINTS = 5
@@ -93,10 +97,85 @@ def noise_fit(frequency, density):
     return white, flicker, deviations[worst]
 
 
-def white_noise_nv(folder):
-    columns = read_columns(Path(folder) / "noise.dat", ["frequency", "inoise_spectrum"])
-    white, _, _ = noise_fit(columns["frequency"], columns["inoise_spectrum"])
-    return math.sqrt(white) * 1e9
+def fold_weights(harmonics=LAST_HARMONIC):
+    """Odd harmonics k up to harmonics and their weights 8 / (pi^2 k^2), and the weight left for the tail."""
+    if isinstance(harmonics, bool) or not isinstance(harmonics, int) or harmonics < 1 or harmonics % 2 == 0:
+        raise MeasureError(f"the last harmonic must be a positive odd number, not {harmonics!r}")
+    orders = np.arange(1, harmonics + 1, 2)
+    weights = 8 / (math.pi ** 2 * orders.astype(float) ** 2)
+    return orders, weights, 1 - float(weights.sum())
+
+
+def band_density(frequency, density, chopper_hz, harmonics=LAST_HARMONIC):
+    """Input density in the band after chopping and the fitted floor, both in V/rtHz.
+
+    The static spectrum is folded over the odd harmonics of the chopper frequency,
+    S_band = sum over odd k of 8 / (pi^2 k^2) S(k f_ch), up to harmonics, and the floor W of
+    noise_fit stands for S beyond. S between the simulated points is interpolated in log-log.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if isinstance(chopper_hz, bool) or not isinstance(chopper_hz, (int, float)) or not math.isfinite(chopper_hz) \
+            or chopper_hz <= 0:
+        raise MeasureError(f"the chopper frequency must be a positive number, not {chopper_hz!r}")
+    white, _, _ = noise_fit(frequency, density)
+    orders, weights, tail = fold_weights(harmonics)
+    wanted = orders * chopper_hz
+    low, high = wanted[0], wanted[-1]
+    if frequency[0] > low * (1 + WINDOW_SLACK) or frequency[-1] < high * (1 - WINDOW_SLACK):
+        raise MeasureError(f"the points span {frequency[0]:g} to {frequency[-1]:g} Hz, which does not reach "
+                           f"the chopper frequency {low:g} Hz and its harmonic {harmonics} at {high:g} Hz")
+    at = np.exp(np.interp(np.log(np.clip(wanted, frequency[0], frequency[-1])), np.log(frequency),
+                          np.log(density ** 2)))
+    band = float(np.sum(weights * at)) + tail * white
+    return math.sqrt(band), math.sqrt(white)
+
+
+def noise_figures(folder):
+    columns = read_columns(Path(folder) / "noise.dat", ["frequency", "inoise_spectrum", "chopper_hz"])
+    chopper = columns["chopper_hz"]
+    if not np.all(chopper == chopper[0]):
+        raise MeasureError(f"{folder}: the chopper frequency changes from point to point")
+    band, floor = band_density(columns["frequency"], columns["inoise_spectrum"], float(chopper[0]))
+    return {"white_nv": band * 1e9, "floor_nv": floor * 1e9}
+
+
+def device_noise(folder):
+    """Output noise power (V^2/Hz) of each device at the chopper frequency, and its flicker part.
+
+    Reads noise_devices.dat of the noise bench, whose columns ngspice names onoise.m.PATH.mMODEL for a
+    device's sum and onoise.m.PATH.mMODEL.1overf for its flicker; returns {PATH: (total, flicker)} with
+    the instance path in lower case (xdut.xmsa) and the sum of the analysis as 'total'.
+    """
+    path = Path(folder) / "noise_devices.dat"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines)} lines, not a header and one row")
+    header, row = lines[0].split(), lines[1].split()
+    if len(header) != len(row):
+        raise MeasureError(f"{path}: {len(header)} names for {len(row)} values")
+    try:
+        values = dict(zip(header, (float(value) for value in row)))
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number in {lines[1].strip()[:80]!r}") from None
+    if "onoise_spectrum" not in values:
+        raise MeasureError(f"{path}: no column onoise_spectrum")
+    devices = {}
+    for name, value in values.items():
+        found = DEVICE_NOISE.fullmatch(name)
+        if found and found.group(3) is None:
+            devices.setdefault(found.group(1), [0.0, 0.0])[0] = value ** 2
+        elif found and found.group(3) == "1overf":
+            devices.setdefault(found.group(1), [0.0, 0.0])[1] = value ** 2
+    if not devices:
+        raise MeasureError(f"{path}: no device's noise")
+    total = values["onoise_spectrum"] ** 2
+    summed = sum(power for power, _ in devices.values())
+    if not math.isclose(summed, total, rel_tol=DEVICE_SUM_TOLERANCE):
+        raise MeasureError(f"{path}: the devices' noise adds to {summed:.4g} V^2/Hz, not the total {total:.4g}")
+    return {name: tuple(pair) for name, pair in devices.items()}, total
 
 
 def _crossing(gain, level, outputs, start, step):
@@ -256,7 +335,7 @@ def offset_figures(folder):
     return figures
 
 
-MEASURES = {"noise": ("white_nv", white_noise_nv), "swing": ("vpp", swing_vpp), "offset": (None, offset_figures)}
+MEASURES = {"noise": (None, noise_figures), "swing": ("vpp", swing_vpp), "offset": (None, offset_figures)}
 
 
 def main(arguments=None):

@@ -12,6 +12,7 @@ from .blocks import chopper_integrator, integrator
 from .characterise import corners, settings
 from .characterise import narrow as narrow_kit
 from .gmid import NOISE, TableError, load_tables
+from .measure import fold_weights
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGNS = ROOT / "designs"
@@ -122,7 +123,15 @@ def point(table, kind, current, w, l, vds, vsb=0.0, noise=False):
               "cgg": values["cgg_w"] * w, "cdb": values["cdb_w"] * w}
     if noise:
         result["sid"] = table.value(kind, "sth_gm", l, vgs, vds, vsb) * result["gm"]
+        result["svg_fl"] = table.value(kind, "svg_fl_wl", l, vgs, vds, vsb) / (w * l)
+        result["fl_exponent"] = table.value(kind, "fl_exponent", l, vgs, vds, vsb)
     return result
+
+
+def drain_density(device, frequency):
+    """Drain noise current density (A^2/Hz) of a device point of point(noise=True) at frequency (Hz)."""
+    flicker = device["gm"] ** 2 * device["svg_fl"] / frequency ** device["fl_exponent"]
+    return device["sid"] + flicker
 
 
 def width_for_gm_id(table, kind, gm_id, current, l, vds, vsb=0.0):
@@ -448,10 +457,20 @@ def evaluate(design, tables, corner, kit=None):
     gm_in = pair_point["gm"]
     gain = eq.dc_gain(gm_in, r_up, r_down)
 
-    # noise: pair, sinks, loads and the input chopper's two closed switches
+    # noise: pair, sinks, loads and the input chopper's two closed switches, white and at the odd
+    # harmonics of the chopper frequency, where chopping takes each device's flicker from
     switch_in = on_resistance(narrow, "nmos", _total(s["switch_in"]), s["switch_in"]["l"], vdd - vicm)
-    density = eq.input_white_noise(gm_in, pair_point["sid"], sink["sid"], load["sid"])
-    density += 2 * 4 * BOLTZMANN * temp * switch_in
+    switches = 2 * 4 * BOLTZMANN * temp * switch_in
+    groups = {"pair": pair_point, "sink": sink, "load": load}
+    floor = eq.input_white_noise(gm_in, pair_point["sid"], sink["sid"], load["sid"]) + switches
+    orders, weights, tail = fold_weights()
+
+    def static(frequency):
+        return eq.input_white_noise(gm_in, *(drain_density(groups[name], frequency) for name in groups)) + switches
+
+    band = sum(weight * static(order * CHOPPER_HZ) for order, weight in zip(orders, weights)) + tail * floor
+    at_chopper = {name: 2 * drain_density(device, CHOPPER_HZ) / gm_in ** 2 for name, device in groups.items()}
+    at_chopper["switch_in"] = switches
 
     # swing: each output between the cascodes' saturation limits
     low = v_np + casn["vdsat"] + design.choices["swing_margin_v"]
@@ -466,7 +485,8 @@ def evaluate(design, tables, corner, kit=None):
     return {
         "corner": corner["name"], "nodes": nodes, "devices": devices, "headroom": headroom,
         "gm_in": gm_in, "r_up": r_up, "r_down": r_down, "r_node_n": r_node_n, "r_node_p": r_node_p,
-        "gain_db": eq.gain_db(gain), "white_nv": eq.nv_per_root_hz(density), "swing_vpp": swing,
+        "gain_db": eq.gain_db(gain), "white_nv": eq.nv_per_root_hz(band), "floor_nv": eq.nv_per_root_hz(floor),
+        "noise_at_chopper": at_chopper, "swing_vpp": swing,
         "window": (low, high), "supply_ua": supply * 1e6,
         "switch_on": {"input": switch_in, "nmos": switch_n, "pmos": switch_p},
     }

@@ -7,8 +7,9 @@ from *A Low-Power Thermal Wind Sensor in CMOS Technology* before any circuit
 of the design was simulated, so every figure in the table is an estimate that
 the named test or run must confirm. Step numbers refer to the Order of work
 section of *alosizer architecture*. The second table holds a case found after
-the first cells were drawn, and the last one the findings of the review of the
-changed plan.
+the first cells were drawn, and the third the findings of the review of the
+changed plan. The last two hold the noise finding that a measurement made after
+the second change, and the findings of the review of the third change.
 
 First review
 ------------
@@ -308,3 +309,118 @@ it.
        settings and on the verdict, which flips when the amplifier's
        density is raised 100 times.
 
+
+Found by measurement after the second change
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 7 28 28 24
+
+   * - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+   * - The noise row read the static floor
+     - high
+     - The noise bench fitted the white part of the static spectrum between
+       10 and 100 kHz (33.8 nV/rtHz at tt, 37.0 at ff 50 C 1.62 V). The
+       chopper runs at 4096 Hz, below the block's flicker corner near
+       12 kHz, so the density that the chopped integrator shows in its band
+       is the static spectrum folded over the odd harmonics of 4096 Hz, 61
+       and 65 nV/rtHz on the extracted netlist. At 4096 Hz the two NMOS
+       sinks carry about 85 % of the output noise power.
+     - ``white_nv`` is the folded in-band density, with the floor printed
+       beside it as ``floor_nv``. The chopnoise bench is its second
+       simulation. The devices inside the chopped path are sized for their
+       flicker at the chopper frequency.
+     - The noise bench sweeps ``.noise`` from 100 Hz and folds it
+       (``tests/test_measure.py``, ``tests/test_benches.py``). On the
+       extracted netlist it reads 60.9, 50.5, 64.4 and 63.4 nV/rtHz at the
+       four corners (``signoff sim signoff/integrator_sky130.toml noise
+       --samples 0``, 2026-12-23), so the noise row is missed and pending.
+       On the schematic the sinks carry 85 % of the output noise power at
+       4096 Hz, 82 % of it flicker (``make measured``, sizing report).
+       Sizing the chopped path for its flicker belongs to the
+       integrating-rate study, not made yet.
+
+Review of the third change
+--------------------------
+
+The third change read the noise row in the band after chopping. One reviewer
+read the requirements and the plan with that change and worked cases by hand.
+The folding sum itself was found right: its weights add to one, and the first
+block's spectrum folds to 60.8 nV/rtHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 7 26 26 23
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+   * - V1
+     - The noise target lay under the white floor at the plan's lowest gm_in
+     - high
+     - Scaled from the first block (floor 34 nV/rtHz at 87.1 uS, times 1.08
+       at 50 C), the floor alone is 36.0 nV/rtHz at 90 uS and 50.9 at
+       45 uS, plus 21.8 of partition noise at an I_F of 0.5 uA and N = 4.
+       The plan's range of 45 to 90 uS and its 34 nV/rtHz target could not
+       both hold.
+     - gm_in is set by the in-band sum (80 to 90 uS on SKY130), the
+       attenuation and the capacitance carry the integrating rate's cut, and
+       the design target is 36 nV/rtHz, 10 % under the row.
+     - The noise column of the integrating-rate study at the worst corner.
+       Not made yet.
+   * - V2
+     - The plan's flicker equation scaled by 1/f
+     - high
+     - The SKY130 nfet's flicker falls as 1/f^0.84, so at 4096 Hz it is 3.8
+       times a 1/f extrapolation in power. A sizer that used 1/f would
+       predict about 46 nV/rtHz where ``.noise`` gives 61.
+     - The sizer takes each device's flicker from the tables with its fitted
+       exponent and folds the input density over the odd harmonics of the
+       chopper frequency, as the bench does.
+     - ``tests/test_sizer.py``, the prediction of the noise row against the
+       schematic at the typical corner within 15 %: 61.5 nV/rtHz predicted
+       against 60.9 simulated, and the sinks' share of the output noise at
+       4096 Hz 85.1 % predicted against 85.0 % simulated (sizing report).
+   * - V3
+     - The sinks' flicker could not be cut far enough within the
+       characterised lengths
+     - high
+     - The sinks' flicker (about 2437 nV2/Hz at 4096 Hz) must fall about ten
+       times. At a gm/ID of 9.7 and 5.5 uA that needs L near 22 um and W near
+       30 um, past the grid's 8 um and the kit's last length bin at 20 um.
+     - The SKY130 grid runs to L = 20 um (12 and 20 um added to both
+       devices), sinks may be series-stacked past it, and I_F stays small.
+       The two sinks then take about 1300 um2.
+     - The tables of ``make characterise``; the study's per-group noise at
+       4096 Hz in the sizing report. The SG13G2 grid still ends at 8 um. The
+       study is not made yet.
+   * - V4
+     - The trnoise check alone was circular
+     - high
+     - A source sized from ``.noise`` and chopped once returns the fold of
+       ``.noise`` whatever ``.noise`` says. ``.noise`` referred to one leg of
+       the thermopile drive reads four times high in power, and both checks
+       still pass.
+     - The specification's trnoise check stays as it asks. The second
+       simulation of ``white_nv`` drives noise current sources sized from
+       the tables on each device group, inside or outside the chopped path
+       as drawn, in a chopped transient, with the gain from a known input
+       tone in the same run.
+     - The chopnoise bench.
+   * - V5
+     - The tolerances stacked past a factor of 2
+     - medium
+     - 20 % and 25 % on nV/rtHz let a fold 2 times low in power pass when
+       the source sits at 0.80 to 0.88 of ``.noise``.
+     - 10 % in power on the static check, one point at the chopper
+       frequency, and 20 % in power on the chopped comparison, with a run
+       long enough that the estimate scatters by under 5 %.
+     - The chopnoise bench's tests, with cases just past each tolerance.

@@ -69,8 +69,8 @@ Benches
 -------
 
 The benches ``ac``, ``noise``, ``swing`` and ``supply`` are jinja2 templates in
-``alosizer/templates/benches/``, rendered by ``alosizer/benches.py``; ``alosizer/measure.py`` fits the noise
-density and reads the swing. The thermopile is 84 kOhm in each leg around ``vicm``, and a bench servo of
+``alosizer/templates/benches/``, rendered by ``alosizer/benches.py``; ``alosizer/measure.py`` folds the noise
+density into the band after chopping (below) and reads the swing. The thermopile is 84 kOhm in each leg around ``vicm``, and a bench servo of
 ideal elements holds the operating point with a loop gain of about 1e-9 times the DC gain at the 1 mHz
 reading frequency. The swing bench opens the servo at the balance point and steps the input out on each
 side in a transient that holds each step for 1e6 s, so that each point starts from the one before
@@ -98,10 +98,10 @@ The rows on the schematic (``make measured``, the run recorded in that file):
      - 100.8
    * - noise (nV/rtHz)
      - at most 40
-     - 33.6
-     - 25.9
-     - 36.8
-     - 36.1
+     - 60.9
+     - 50.5
+     - 64.4
+     - 63.4
    * - swing (Vpp)
      - at least 0.8
      - 1.12
@@ -119,3 +119,76 @@ The stretch rows, over 40 mismatch samples at the typical corner in one chopper 
 ``signoff run signoff/integrator_sky130.toml`` in a ``.ci/run`` on a clean clone of this design: 3 of 40
 samples fall under 80 dB of CMRR (75.6 dB at worst) and 13 of 40 under 80 dB of PSRR (69.3 dB at worst).
 They gate nothing and are printed by every signoff run.
+
+Noise in the band after chopping
+--------------------------------
+
+The chopper runs at 4096 Hz, so every device between the input chopper and the output choppers brings its
+noise at 4096 Hz and at the odd harmonics of it, flicker included, into the band of the loop. The noise row
+is therefore the input-referred density that the chopped integrator shows in its band, not the white floor
+of its static spectrum. The noise bench runs ``.noise`` on one static chopper phase from 100 Hz to 100 kHz,
+20 points a decade, and ``alosizer/measure.py`` folds the input density S(f) over the odd harmonics of the
+chopper frequency f_ch:
+
+    S_band = sum over odd k of 8 / (pi^2 k^2) S(k f_ch)
+
+to the 21st harmonic (86 kHz), with S read between the simulated points in log-log. The weights of every odd
+harmonic add to one, and the 1.8 % that lies beyond the 21st is given to the floor W of a fit of W + F/f
+between 10 and 100 kHz. The bench prints the folded density as ``white_nv``, which the row judges, and the
+floor as ``floor_nv``. The chopper frequency is written by the bench into its data file, so the fold and the
+clock of the benches cannot differ. A second ``.noise`` at 4096 Hz alone writes every device's share, which
+``make measured`` groups by role for the sizing report.
+
+The first block's flicker corner lies near 12 kHz, above the chopper frequency, so the fold reads about
+twice its floor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nV/rtHz
+     - tt_27_1v80
+     - ss_m40_1v62
+     - ff_50_1v62
+     - ff_50_1v98
+   * - ``white_nv``, extracted
+     - 60.9
+     - 50.5
+     - 64.4
+     - 63.4
+   * - ``floor_nv``, extracted
+     - 33.8
+     - 26.0
+     - 37.0
+     - 36.3
+   * - ``white_nv``, schematic
+     - 60.9
+     - 50.5
+     - 64.4
+     - 63.4
+   * - ``white_nv``, predicted
+     - 61.5
+     - 50.6
+     - 64.5
+     - 64.3
+
+The extracted figures are from ``signoff sim signoff/integrator_sky130.toml noise --samples 0`` and the
+schematic's from ``make measured`` (``views/sky130/chopper_integrator.measured.toml``), both of 2026-12-23.
+They agree with the review's 61 and 65 nV/rtHz. Every corner misses the 40 nV/rtHz row, which the block met
+only under the floor's reading, so the row is pending again. At 4096 Hz the two NMOS sinks (MSA, MSB) carry
+85 % of the output noise power on the schematic at the typical corner, 82 % of it their flicker; the pair
+and the loads carry about 7 % each. The sinks are 15 fingers of 1 um by 8 um at a gm/ID of 9.7, whose
+flicker at 4096 Hz is about 25 times their thermal noise, so the devices inside the chopped path must be sized
+for their flicker at the chopper frequency, long and with a low gm per ampere. That is the integrating-rate
+study's work, and the SKY130 tables now run to L = 20 um for it.
+
+The sizer predicts the same figure: each device's drain density is its table's thermal part plus
+gm^2 S_vg(1 Hz) / f^a, with the flicker exponent a fitted per bias point (0.84 for the SKY130 nfet, so a 1/f
+extrapolation would be 3.8 times low in power at 4096 Hz), and the input density of the pair, the sinks, the
+loads and the input chopper's switches is folded with the bench's weights. At the typical corner it reads
+61.5 nV/rtHz against the schematic's 60.9, and gives the sinks 85.1 % of the noise at 4096 Hz against the
+schematic's 85.0 %. ``tests/test_sizer.py`` holds the prediction to the schematic within 15 %.
+
+The fold assumes that every noise source sits inside the chopped path. The cascodes, the common-mode
+feedback and the bias lie outside it, but together carry under 0.1 % of the output noise at 4096 Hz, and
+their flicker at the band's low frequencies is not in the folded figure.
+

@@ -155,17 +155,23 @@ def test_ac_refuses_just_over_the_servo_limit(kit, tmp_path):
 
 # noise
 
-def test_noise_reads_the_white_part(kit, tmp_path):
-    # 4kT rnoise in each leg, and a flicker corner at 30 kHz inside the window
+def test_noise_reads_the_band_after_chopping(kit, tmp_path):
+    # 4kT rnoise in each leg, and a flicker corner at 30 kHz, above the chopper frequency
     rnoise = 12e3
     white = 8 * BOLTZMANN * KELVIN * rnoise
     kf = white * 30e3 / (2 * rnoise ** 2)
     _, folder = simulate(kit, tmp_path, "noise", standin(rnoise=rnoise, kf=kf))
     result = post(folder, "noise")
     assert result.returncode == 0, result.stderr
-    found = re.fullmatch(r"white_nv = (\S+)\n", result.stdout)
+    found = re.fullmatch(r"white_nv = (\S+)\nfloor_nv = (\S+)\n", result.stdout)
     assert found, result.stdout
-    assert float(found.group(1)) == pytest.approx(math.sqrt(white) * 1e9, rel=0.01)
+    # odd harmonics k of 4096 Hz weighted 8 / (pi^2 k^2) up to the 21st, the floor beyond
+    orders = range(1, 22, 2)
+    weights = [8 / (math.pi ** 2 * order ** 2) for order in orders]
+    band = sum(weight * white * (1 + 30e3 / (order * 4096)) for weight, order in zip(weights, orders))
+    band += (1 - sum(weights)) * white
+    assert float(found.group(1)) == pytest.approx(math.sqrt(band) * 1e9, rel=0.01)
+    assert float(found.group(2)) == pytest.approx(math.sqrt(white) * 1e9, rel=0.01)
 
 
 def test_noise_servo_leaves_the_transfer(kit, tmp_path):
@@ -176,8 +182,8 @@ def test_noise_servo_leaves_the_transfer(kit, tmp_path):
     resistance = 10 ** (72.0 / 20) / 50e-6
     capacitance = 1 / (2 * math.pi * resistance * 33.6)
     transfer = 50e-6 * np.abs(resistance / (1 + 2j * math.pi * frequency * resistance * capacitance))
-    assert len(frequency) == 21
-    assert frequency[0] == pytest.approx(10e3) and frequency[-1] == pytest.approx(100e3)
+    assert len(frequency) == 61
+    assert frequency[0] == pytest.approx(100.0) and frequency[-1] == pytest.approx(100e3)
     assert columns["onoise_spectrum"] / columns["inoise_spectrum"] == pytest.approx(transfer, rel=1e-4)
 
 

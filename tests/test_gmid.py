@@ -187,7 +187,7 @@ def test_stored_nan_reaches_no_lookup(tmp_path, characterised):
     ("VGS", dict(l=1.0, vgs=0.02, vds=0.45, vsb=0.0)),
     ("VDS", dict(l=1.0, vgs=0.6, vds=0.05, vsb=0.0)),
     ("VSB", dict(l=1.0, vgs=0.6, vds=0.45, vsb=0.45)),
-    ("L", dict(l=10.0, vgs=0.6, vds=0.45, vsb=0.0)),
+    ("L", dict(l=25.0, vgs=0.6, vds=0.45, vsb=0.0)),
 ])
 def test_point_outside_the_noise_grid_names_its_axis(characterised, axis, point):
     kit, corner, table, _ = characterised

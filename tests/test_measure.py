@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -214,28 +215,153 @@ def test_swing_files_from_two_balance_points_fail(tmp_path):
         measure.swing_vpp(tmp_path)
 
 
+# band after chopping
+
+CHOPPER = 4096.0
+SPAN = 100 * 10 ** (np.arange(61) / 20)
+
+
+def odd_sum(power, last=21):
+    """Hand sum over odd k up to last of 8 / (pi^2 k^2) power(k), with the remaining weight given to power(inf)."""
+    total, weights = 0.0, 0.0
+    for order in range(1, last + 1, 2):
+        weight = 8 / (math.pi ** 2 * order ** 2)
+        total += weight * power(order)
+        weights += weight
+    return total + (1 - weights) * power(math.inf)
+
+
+def test_fold_weights_add_to_one_with_the_tail():
+    orders, weights, tail = measure.fold_weights()
+    assert list(orders) == list(range(1, 22, 2))
+    assert weights.sum() + tail == pytest.approx(1.0, abs=1e-12)
+    # the sum of 1 / k^2 over odd k from 23 up is 1 / (2 * 22) to within 0.1 %
+    assert tail == pytest.approx(8 / math.pi ** 2 / 44, rel=2e-3)
+
+
+def test_white_spectrum_folds_to_itself():
+    band, floor = measure.band_density(SPAN, np.full(len(SPAN), math.sqrt(WHITE)), CHOPPER)
+    assert band == pytest.approx(math.sqrt(WHITE), rel=1e-12)
+    assert floor == pytest.approx(math.sqrt(WHITE), rel=1e-12)
+
+
+def test_flicker_corner_at_the_chopper_frequency_by_hand():
+    # S = W (1 + f_ch / f): the k-th harmonic brings W (1 + 1 / k), the tail W
+    band, floor = measure.band_density(SPAN, density(WHITE, WHITE * CHOPPER, SPAN), CHOPPER)
+    hand = odd_sum(lambda order: WHITE * (1 + 1 / order))
+    assert band ** 2 == pytest.approx(hand, rel=0.01)
+    assert band ** 2 / WHITE == pytest.approx(1.852, abs=0.002)
+    assert floor == pytest.approx(math.sqrt(WHITE), rel=1e-6)
+
+
+def test_steeper_flicker_folds_more_than_its_floor():
+    # the SKY130 nfet falls as 1/f^0.84; its flicker at the chopper frequency, not the floor, sets the band
+    band, floor = measure.band_density(SPAN, np.sqrt(WHITE + WHITE * 12e3 ** 0.84 / SPAN ** 0.84), CHOPPER)
+    hand = odd_sum(lambda order: WHITE + WHITE * (12e3 / (order * CHOPPER)) ** 0.84 if order < math.inf else WHITE)
+    assert band ** 2 == pytest.approx(hand, rel=0.01)
+    assert band > 1.6 * floor
+
+
+@pytest.mark.parametrize("first, harmonics, match", [
+    (5e3, 21, "does not reach the chopper frequency 4096 Hz"),
+    (100.0, 31, "its harmonic 31 at 126976 Hz"),
+])
+def test_spectrum_short_of_the_harmonics_fails(first, harmonics, match):
+    frequency = np.unique(np.concatenate([10 ** np.linspace(math.log10(first), 5, 61), WINDOW]))
+    with pytest.raises(measure.MeasureError, match=match):
+        measure.band_density(frequency, density(WHITE, WHITE * CHOPPER, frequency), CHOPPER, harmonics)
+
+
+@pytest.mark.parametrize("chopper", [0.0, -4096.0, math.nan, "4096", True])
+def test_bad_chopper_frequency_fails(chopper):
+    with pytest.raises(measure.MeasureError, match="chopper frequency must be a positive number"):
+        measure.band_density(SPAN, density(WHITE, WHITE * CHOPPER, SPAN), chopper)
+
+
+@pytest.mark.parametrize("harmonics", [0, 20, -3, 2.0])
+def test_bad_last_harmonic_fails(harmonics):
+    with pytest.raises(measure.MeasureError, match="last harmonic must be a positive odd number"):
+        measure.fold_weights(harmonics)
+
+
 @pytest.mark.parametrize("text, match", [
     (None, "no such file"),
     ("", "empty"),
-    (" frequency inoise_spectrum\n", "no points"),
-    (" frequency onoise_spectrum\n 1e4 2e-8\n", "no column inoise_spectrum"),
-    (" frequency inoise_spectrum\n 1e4 2e-8\n 1.1e4 nan\n", ":3: not a row"),
-    (" frequency inoise_spectrum\n 1e4 2e-8\n 1.1e4\n", ":3: not a row"),
-    (" frequency inoise_spectrum\n 1e4 2e-8\n 1.1e4 2e-8x\n", ":3: not a row"),
-    (" frequency inoise_spectrum\n 1e4 2e-8\nError: no such vector\n", ":3: not a row"),
+    (" frequency inoise_spectrum chopper_hz\n", "no points"),
+    (" frequency onoise_spectrum chopper_hz\n 1e4 2e-8 4096\n", "no column inoise_spectrum"),
+    (" frequency inoise_spectrum\n 1e4 2e-8\n", "no column chopper_hz"),
+    (" frequency inoise_spectrum chopper_hz\n 1e4 2e-8 4096\n 1.1e4 nan 4096\n", ":3: not a row"),
+    (" frequency inoise_spectrum chopper_hz\n 1e4 2e-8 4096\n 1.1e4 4096\n", ":3: not a row"),
+    (" frequency inoise_spectrum chopper_hz\n 1e4 2e-8 4096\n 1.1e4 2e-8x 4096\n", ":3: not a row"),
+    (" frequency inoise_spectrum chopper_hz\n 1e4 2e-8 4096\nError: no such vector\n", ":3: not a row"),
+    (" frequency inoise_spectrum chopper_hz\n 1e4 2e-8 4096\n 1.1e4 2e-8 8192\n", "changes from point to point"),
 ])
 def test_bad_noise_file_fails(tmp_path, text, match):
     if text is not None:
         (tmp_path / "noise.dat").write_text(text)
     with pytest.raises(measure.MeasureError, match=match):
-        measure.white_noise_nv(tmp_path)
+        measure.noise_figures(tmp_path)
 
 
-def test_command_prints_the_white_part(tmp_path, monkeypatch, capsys):
-    write_data(tmp_path / "noise.dat", ["frequency", "inoise_spectrum"], [WINDOW, density(WHITE, WHITE * 30e3)])
+def test_command_prints_the_band_and_the_floor(tmp_path, monkeypatch, capsys):
+    write_data(tmp_path / "noise.dat", ["frequency", "inoise_spectrum", "chopper_hz"],
+               [SPAN, density(WHITE, WHITE * CHOPPER, SPAN), np.full(len(SPAN), CHOPPER)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["noise"]) == 0
-    assert capsys.readouterr().out == "white_nv = 20\n"
+    band = math.sqrt(odd_sum(lambda order: WHITE * (1 + 1 / order))) * 1e9
+    found = re.fullmatch(r"white_nv = (\S+)\nfloor_nv = (\S+)\n", capsys.readouterr().out)
+    assert found
+    assert float(found.group(1)) == pytest.approx(band, rel=0.01)
+    assert float(found.group(2)) == pytest.approx(20.0, rel=1e-5)
+
+
+# each device's noise at the chopper frequency
+
+def device_file(path, devices, total=None, extra=()):
+    names, values = [], []
+    for name, (power, flicker) in devices.items():
+        names += [f"onoise.m.{name}.msky130_fd_pr__nfet_01v8", f"onoise.m.{name}.msky130_fd_pr__nfet_01v8.1overf",
+                  f"onoise.m.{name}.msky130_fd_pr__nfet_01v8.id"]
+        values += [math.sqrt(power), math.sqrt(flicker), math.sqrt(power - flicker)]
+    summed = sum(power for power, _ in devices.values()) if total is None else total
+    names += ["frequency", "onoise_spectrum", *[name for name, _ in extra]]
+    values += [4096.0, math.sqrt(summed), *[value for _, value in extra]]
+    path.write_text(" " + " ".join(names) + "\n " + " ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+def test_device_noise_by_path(tmp_path):
+    devices = {"xdut.xmsa": (4e-12, 3e-12), "xdut.xmina": (1e-12, 0.2e-12)}
+    device_file(tmp_path / "noise_devices.dat", devices)
+    found, total = measure.device_noise(tmp_path)
+    assert total == pytest.approx(5e-12, rel=1e-9)
+    assert found["xdut.xmsa"] == pytest.approx((4e-12, 3e-12), rel=1e-9)
+    assert found["xdut.xmina"] == pytest.approx((1e-12, 0.2e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("share, passes", [(0.985, True), (0.975, False)])
+def test_devices_short_of_the_total_just_past_the_tolerance(tmp_path, share, passes):
+    devices = {"xdut.xmsa": (4e-12, 3e-12), "xdut.xmina": (1e-12, 0.2e-12)}
+    device_file(tmp_path / "noise_devices.dat", devices, total=5e-12 / share)
+    if passes:
+        measure.device_noise(tmp_path)
+    else:
+        with pytest.raises(measure.MeasureError, match="the devices' noise adds to"):
+            measure.device_noise(tmp_path)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no such file"),
+    (" onoise_spectrum\n", "not a header and one row"),
+    (" onoise_spectrum frequency\n 1e-6\n", "2 names for 1 values"),
+    (" onoise_spectrum onoise.m.xdut.xmsa.msky130_fd_pr__nfet_01v8\n 1e-6 x\n", "not a number"),
+    (" frequency onoise.m.xdut.xmsa.msky130_fd_pr__nfet_01v8\n 4096 1e-6\n", "no column onoise_spectrum"),
+    (" frequency onoise_spectrum\n 4096 1e-6\n", "no device's noise"),
+])
+def test_bad_device_file_fails(tmp_path, text, match):
+    if text is not None:
+        (tmp_path / "noise_devices.dat").write_text(text)
+    with pytest.raises(measure.MeasureError, match=match):
+        measure.device_noise(tmp_path)
 
 
 def test_command_prints_the_swing(tmp_path, monkeypatch, capsys):

@@ -34,10 +34,24 @@ Folded cascode with a pmos input pair, input chopper, nmos and pmos output chopp
 | Row | Limit | tt_27_1v80 | ss_m40_1v62 | ff_50_1v62 | ff_50_1v98 |
 |---|---|---|---|---|---|
 | gain | >= 70 dB | 101.9 | 102.6 | 101.2 | 101.3 |
-| noise | <= 40 nV/rtHz | 31.2 | 23.2 | 34.2 | 34.0 |
+| noise | <= 40 nV/rtHz | 61.5 | 50.6 | 64.5 | 64.3 |
 | swing | >= 0.8 V | 1.31 | 1.17 | 0.75 | 1.23 |
 | supply | <= 60 uA | 25.0 | 25.0 | 25.0 | 25.0 |
 | gain target of the loop study | >= 73 dB | met | met | met | met |
+| static noise floor, 10 to 100 kHz | | 31.2 | 23.2 | 34.2 | 34.0 |
+
+The noise row is the input density in the band after chopping: the static density folded over the odd harmonics k of the 4096 Hz chopper frequency with weights 8 / (pi^2 k^2), to the 21st, and the floor beyond. Each device's flicker enters at those harmonics with its table exponent.
+
+Share of the output noise power at 4096 Hz, tt_27_1v80:
+
+| Group | Predicted | Schematic | Flicker part of it (schematic) |
+|---|---|---|---|
+| pair | 6.8% | 6.9% | 28% |
+| sink | 85.1% | 85.0% | 82% |
+| load | 7.0% | 6.7% | 74% |
+| switch_in | 1.1% | 1.0% | 0% |
+| sink_cascode |  | 0.4% | 99% |
+| every other device | | 0.0% | |
 
 Headroom over the table's saturation voltage (V):
 
@@ -79,10 +93,10 @@ After extraction: signoff sim signoff/integrator_sky130.toml BENCH --samples 0 f
 | gain (dB) | ss_m40_1v62 | 102.6 | 99.1 | -3.5% | 99.1 |
 | gain (dB) | ff_50_1v62 | 101.2 | 99.7 | -1.5% | 99.7 |
 | gain (dB) | ff_50_1v98 | 101.3 | 100.7 | -0.6% | 100.7 |
-| noise (nV/rtHz) | tt_27_1v80 | 31.2 | 33.6 | +7.7% | 33.8 |
-| noise (nV/rtHz) | ss_m40_1v62 | 23.2 | 25.9 | +11.7% | 26.0 |
-| noise (nV/rtHz) | ff_50_1v62 | 34.2 | 36.8 | +7.6% | 37.0 |
-| noise (nV/rtHz) | ff_50_1v98 | 34.0 | 36.1 | +6.3% | 36.3 |
+| noise (nV/rtHz) | tt_27_1v80 | 61.5 | 60.9 | -0.9% | 33.8 |
+| noise (nV/rtHz) | ss_m40_1v62 | 50.6 | 50.5 | -0.3% | 26.0 |
+| noise (nV/rtHz) | ff_50_1v62 | 64.5 | 64.4 | -0.1% | 37.0 |
+| noise (nV/rtHz) | ff_50_1v98 | 64.3 | 63.4 | -1.4% | 36.3 |
 | swing (V) | tt_27_1v80 | 1.31 | 1.12 | -14.2% | 1.10 |
 | swing (V) | ss_m40_1v62 | 1.17 | 1.04 | -11.0% | 1.03 |
 | swing (V) | ff_50_1v62 | 0.75 | 0.90 | +19.0% | 0.87 |
@@ -107,7 +121,11 @@ Wiring capacitance of the extracted layout, from each net (with its rc pieces) t
 
 ## Missed
 
+- noise at tt_27_1v80: predicted 61.5, at most 40 allowed
+- noise at ss_m40_1v62: predicted 50.6, at most 40 allowed
+- noise at ff_50_1v62: predicted 64.5, at most 40 allowed
 - swing at ff_50_1v62: predicted 0.753, at least 0.8 wanted
+- noise at ff_50_1v98: predicted 64.3, at most 40 allowed
 
 ## Other kit
 
@@ -115,7 +133,7 @@ Predicted by the sizer for the sg13g2 budget (`designs/sizing_sg13g2.toml`); the
 
 | Corner | gain (dB) | noise (nV/rtHz) | swing (Vpp) | supply (uA) |
 |---|---|---|---|---|
-| tt_27_1v20 | 73.4 | 32.9 | 0.15 | 22.5 |
-| ss_m40_1v08 | 78.0 | 27.1 | 0.00 | 22.5 |
-| ff_50_1v08 | 70.3 | 35.3 | 0.00 | 22.5 |
-| ff_50_1v32 | 70.6 | 35.1 | 0.01 | 22.5 |
+| tt_27_1v20 | 73.4 | 85.6 | 0.15 | 22.5 |
+| ss_m40_1v08 | 78.0 | 75.9 | 0.00 | 22.5 |
+| ff_50_1v08 | 70.3 | 87.2 | 0.00 | 22.5 |
+| ff_50_1v32 | 70.6 | 87.1 | 0.01 | 22.5 |
