@@ -11,7 +11,7 @@ from . import equations as eq
 from .blocks import chopper_integrator, integrator
 from .characterise import corners, settings
 from .characterise import narrow as narrow_kit
-from .gmid import NOISE, TableError, load_tables
+from .gmid import TableError, load_tables
 from .measure import fold_weights
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,8 +100,6 @@ def vgs_for_density(table, kind, density, l, vds, vsb=0.0):
         return math.log(table.value(kind, "id_w", l, vgs, vds, vsb)) - math.log(density)
 
     try:
-        if isinstance(table, ForeignTable) and (error(low) > 0 or error(high) < 0):
-            return low if error(low) > 0 else high
         if error(low) > 0 or error(high) < 0:
             raise TableError(f"{kind} at L {l} um: {density * 1e9:.3g} nA/um lies outside VGS {low} to {high} V")
         return brentq(error, low, high, xtol=1e-6)
@@ -174,9 +172,6 @@ def size(kit, tables, choices, keep=None):
     design = Design(kit=kit, choices=choices)
     first = next(iter(tables["wide"]))
     typical = {key: tables[key][first] for key in ("wide", "narrow")}
-    if isinstance(typical["wide"], ForeignTable):
-        design.missed.append(f"the gm/ID tables are of kit {typical['wide'].meta.get('kit')}, not {kit.name}; "
-                             "lookups past their grid were taken at its edge")
     roles = choices["role"]
     unit = choices["unit_ua"] * 1e-6
     vdd = kit.supply
@@ -492,37 +487,9 @@ def evaluate(design, tables, corner, kit=None):
     }
 
 
-class ForeignTable:
-    """Another kit's table, read at the nearest point of its grid, so that the sizer still writes a design."""
-
-    def __init__(self, table):
-        self.table = table
-
-    def __getattr__(self, name):
-        return getattr(self.table, name)
-
-    def _near(self, name, l, vgs, vds, vsb):
-        table = self.table
-        axes = (table.noise_vgs, table.noise_vds, table.noise_vsb) if name in NOISE else (table.vgs, table.vds, table.vsb)
-        return tuple(float(min(max(value, axis[0]), axis[-1]))
-                     for value, axis in zip((l, vgs, vds, vsb), (table.lengths,) + axes))
-
-    def value(self, kind, name, l, vgs, vds, vsb=0.0):
-        return self.table.value(kind, name, *self._near(name, l, vgs, vds, vsb))
-
-    def vgs_for(self, kind, gm_id, l, vds, vsb=0.0, id_w=None):
-        l, _, vds, vsb = self._near("gm_id", l, 0.0, vds, vsb)
-        return self.table.vgs_for(kind, gm_id, l, vds, vsb, id_w)
-
-
-def _marked(kit, tables):
-    return {key: {name: table if table.meta.get("kit") == kit.name else ForeignTable(table)
-                  for name, table in group.items()} for key, group in tables.items()}
-
-
 def load_both(kit, out="build"):
     """The wide and the narrow tables of every corner."""
-    return _marked(kit, {"wide": load_tables(kit, out), "narrow": load_tables(narrow_kit(kit), Path(out) / "narrow")})
+    return {"wide": load_tables(kit, out), "narrow": load_tables(narrow_kit(kit), Path(out) / "narrow")}
 
 
 def offset_study(design, table, typical_figures, coefficients):

@@ -447,6 +447,10 @@ fault cannot fail the row on this design, as the design review expected (finding
 the residual's sigma was not traced to a term (the pair's narrower fingers change its gate and overlap
 capacitance, which the input chopper's charge terms see, but no term was run on its own with the fault).
 
+The product refuses a table made for another kit, with a message that names both kits; the patch of
+``other_kit_table`` removes that refusal and carries whatever the sizer needs to read a foreign grid (the
+reading at the grid's edge and the note in the sizing report), so none of it is product code.
+
 The other kit's tables make the sizer predict 77.3 to 89.4 dB over the four corners (``alosizer build``
 with the patch applied in a copy, 2026-12-22), over the 70 dB row, as finding R7 expected for SKY130.
 On SKY130's models the design that it writes reads 94.19 to 95.40 dB, 3.7 to 6.1 dB under the design

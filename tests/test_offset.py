@@ -308,30 +308,3 @@ def test_r10_falling_edge_samples_within_1_percent_of_the_ripple(block):
 @pytest.mark.parametrize("name", ["sample", "behind", "readback", "long", "load", "cascode"])
 def test_chopper_turns_the_ripple_at_every_rising_edge(block, name):
     assert block[name]["unchopped_halves"] == 0
-
-
-# the sizer under the other kit's tables, as the other_kit_table fault plants them
-
-def test_sizer_writes_a_design_from_the_other_kits_tables(kit):
-    from alosizer.characterise import corners
-    from alosizer.characterise import narrow as narrow_kit
-    from alosizer.gmid import load_tables
-
-    other = load_kit("sg13g2")
-    names = [corner["name"] for corner in corners(kit)]
-    tables = sizer._marked(kit, {"wide": dict(zip(names, load_tables(other, ROOT / "build").values())),
-                                 "narrow": dict(zip(names, load_tables(narrow_kit(other), ROOT / "build" / "narrow").values()))})
-    assert all(isinstance(table, sizer.ForeignTable) for group in tables.values() for table in group.values())
-    choices = sizer.load_choices(kit)
-    coefficients = json.loads((ROOT / "build" / "sky130" / "lut" / "mismatch.json").read_text())
-    design = sizer.size_for_offset(kit, tables, choices, coefficients)
-    for corner in corners(kit):
-        figures = sizer.evaluate(design, {key: tables[key][corner["name"]] for key in tables}, corner)
-        assert math.isfinite(figures["gain_db"])
-    assert "the gm/ID tables are of kit sg13g2, not sky130; lookups past their grid were taken at its edge" \
-        in design.missed
-
-
-def test_sizer_reads_its_own_tables_as_they_are(kit):
-    tables = sizer.load_both(kit, ROOT / "build")
-    assert not any(isinstance(table, sizer.ForeignTable) for group in tables.values() for table in group.values())
