@@ -162,10 +162,19 @@ def cascode_mismatch_voltage(sigma_vgs, sigma_ron, branch_current):
 def cascode_mismatch_offset(f_chop, c_p1, c_p2, v_d, r_node, gm_in):
     """Input-referred offset from cascode mismatch at one output chopper, in V.
 
-    Equation 5-27 of the thesis, section 5.2.3, taken for each output chopper.
+    The mechanism of equation 5-27 of the thesis, section 5.2.3, taken for each
+    output chopper, with gm_in the transconductance of one input device, so
+    that a differential input v gives gm_in v of differential output current.
 
-    c_p1 and c_p2 are the parasitic capacitances of the two switched nodes (F)
-    and r_node the resistance of node_resistance (Ohm).
+    The two switched nodes sit v_d apart, and each chopper edge steps both by
+    v_d, always drawing their charge from the same output: at two edges per
+    chopper period that is 2 f_chop (c_p1 + c_p2) v_d of differential current.
+    The node at the higher cascode source also conducts v_d / r_node more into
+    its stack, once. The thesis writes both terms twice as large.
+
+    c_p1 and c_p2 are the capacitances of the two switched nodes (F), the
+    folding nodes on the side of the stack, and r_node the resistance of
+    node_resistance (Ohm).
     """
     _positive("f_chop", f_chop)
     _not_negative("c_p1", c_p1)
@@ -173,7 +182,7 @@ def cascode_mismatch_offset(f_chop, c_p1, c_p2, v_d, r_node, gm_in):
     _finite("v_d", v_d)
     _positive("r_node", r_node)
     _positive("gm_in", gm_in)
-    return (4 * f_chop * (c_p1 + c_p2) * v_d + 2 * v_d / r_node) / gm_in
+    return (2 * f_chop * (c_p1 + c_p2) * v_d + v_d / r_node) / gm_in
 
 
 def combine_independent(*terms):

@@ -11,6 +11,11 @@ from .characterise import KINDS, VSB, corners, grid, noise_grid, settings
 
 SWEPT = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "vth", "vdsat")
 NOISE = ("sth_gm", "svg_fl_wl", "fl_exponent")
+# ID/W rises exponentially with VGS in weak inversion, where a linear interpolation between nodes reads
+# it 14 to 48 % high, so it is interpolated in its logarithm; the floor stands for the zero current at
+# VDS = 0, which no lookup of a conducting device reaches
+LOGARITHMIC = ("id_w",)
+CURRENT_FLOOR = 1e-30
 # a target is flat when gm/ID changes by less than FLAT_CHANGE over FLAT_WINDOW of VGS around it
 FLAT_CHANGE = 1.0
 FLAT_WINDOW = 0.1
@@ -75,6 +80,8 @@ class Table:
                     values = arrays[f"{kind}_{name}"]
                     if values.shape != shape:
                         raise TableError(f"{self.path}: {kind}_{name} has shape {values.shape}, not {shape}")
+                    if name in LOGARITHMIC:
+                        values = np.log(np.maximum(values, CURRENT_FLOOR))
                     self._interpolators[kind, name] = (where, RegularGridInterpolator(nodes, values))
 
     def _check_grid(self, kit):
@@ -107,6 +114,8 @@ class Table:
     def value(self, kind, name, l, vgs, vds, vsb=0.0):
         interpolator, point = self._point(kind, name, l, vgs, vds, vsb)
         result = float(interpolator(point)[0])
+        if name in LOGARITHMIC:
+            result = math.exp(result)
         if not math.isfinite(result):
             raise TableError(f"{self.path}: {kind}_{name} is not finite at L {l:g} um, VGS {vgs:g} V, "
                              f"VDS {vds:g} V, VSB {vsb:g} V")

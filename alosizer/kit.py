@@ -10,7 +10,7 @@ SCALARS = {
     "name": str, "signoff_kit": str, "pdk": str, "supply": float, "grid": float,
     "vicm": float, "vcm": float,
     "models.lib": str, "models.typical": str, "models.slow": str, "models.fast": str,
-    "models.mismatch": str, "xschem.rc": str, "xschem.symbols": str,
+    "models.mismatch": str, "models.spiceinit": str, "xschem.rc": str, "xschem.symbols": str,
 }
 DEVICE_KEYS = {
     "nmos": {"model": str, "symbol": str},
@@ -294,6 +294,11 @@ def load_kit(name, directory=KIT_DIR):
             value = _check_value(source, dotted, _lookup(data, dotted), kind)
             if key in MIM_LAYERS and not value:
                 raise KitError(f"{source}: entry '{dotted}' must name a layer")
+    for device in ("nmos", "pmos"):
+        multiplier = data["devices"][device].get("mismatch_multiplier")
+        if multiplier is not None and (not isinstance(multiplier, str) or not multiplier.isidentifier()):
+            raise KitError(f"{source}: entry 'devices.{device}.mismatch_multiplier' must name an instance "
+                           f"parameter, not {multiplier!r}")
     if data["name"] != name:
         raise KitError(f"{source}: entry 'name' is '{data['name']}', not '{name}'")
     if data["grid"] <= 0 or data["supply"] <= 0:

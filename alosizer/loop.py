@@ -46,9 +46,10 @@ CHUNK = 4096
 MINIMUM_SEEDS = 8
 MINIMUM_INPUTS = 5
 
-INTEGRATOR_KEYS = ("gm_us", "c_int_pf", "gain_db", "gain_target_db", "swing_vpp", "white_nv",
-                   "flicker_corner_hz", "offset_uv", "raw_offset_mv")
-MAY_BE_ZERO = ("flicker_corner_hz", "offset_uv", "raw_offset_mv")
+INTEGRATOR_KEYS = ("gm_in_us", "fastest_gm_in_us", "attenuation", "c_int_pf", "c_grounded_pf", "mim_low_ratio",
+                   "gain_db", "gain_target_db", "swing_vpp", "white_nv", "flicker_corner_hz", "offset_uv",
+                   "raw_offset_mv")
+MAY_BE_ZERO = ("c_grounded_pf", "flicker_corner_hz", "offset_uv", "raw_offset_mv")
 
 
 class LoopError(ValueError):
@@ -176,10 +177,44 @@ def phase_crossing(response, degrees, low=0.1, high=5000.0):
 
 # integrator
 
+def integrating_rate(gm_in, c_int, attenuation=1, grounded=0.0):
+    """Output slope per volt of differential input (rad/s) of the chopped folded cascode.
+
+    Each side carries gm_in / 2 of the differential input, divided by the attenuation, into the
+    floating C_int, and the grounded capacitors of the two outputs add in series across it.
+    """
+    return gm_in / (2 * attenuation * (c_int + grounded / 2))
+
+
+@dataclass(frozen=True)
+class Block:
+    """The figures of designs/integrator_KIT.toml that set the integrating rate."""
+    gm_in: float
+    fastest_gm_in: float
+    attenuation: int
+    c_int: float
+    grounded: float
+    mim_low_ratio: float
+
+    @property
+    def typical_rate(self):
+        return integrating_rate(self.gm_in, self.c_int, self.attenuation, self.grounded)
+
+    def fastest_rate(self, c_int=None):
+        """At the fastest crossing: the pair's gm at its highest and every MIM at its low corner."""
+        c_int = self.c_int if c_int is None else c_int
+        ratio = self.mim_low_ratio
+        return integrating_rate(self.fastest_gm_in, c_int * ratio, self.attenuation, self.grounded * ratio)
+
+    def basis(self, c_int=None):
+        c_int = self.c_int if c_int is None else c_int
+        return (f"gm_in {self.fastest_gm_in * 1e6:g} uS, C_int {c_int * 1e12:g} pF and {self.grounded * 1e12:g} pF"
+                f" grounded on each output, both at {self.mim_low_ratio:g} of typical, N {self.attenuation}")
+
+
 @dataclass(frozen=True)
 class Integrator:
-    gm: float
-    c_int: float
+    rate: float
     gain_db: float
     white: float = 0.0
     flicker_corner: float = 0.0
@@ -187,6 +222,8 @@ class Integrator:
     swing: float | None = None
     raw_offset: float = 0.0
     source: str = ""
+    basis: str = ""
+    block: Block | None = None
 
     @property
     def gain(self):
@@ -194,7 +231,7 @@ class Integrator:
 
     @property
     def pole(self):
-        return eq.integrator_pole(self.gm, self.gain, self.c_int)
+        return self.rate / (2 * math.pi * self.gain)
 
     @property
     def ripple(self):
@@ -202,7 +239,13 @@ class Integrator:
 
         The chopper toggles on every rising clock edge, so each ramp lasts one clock period.
         """
-        return self.gm * self.raw_offset / (self.c_int * F_S)
+        return self.rate * self.raw_offset / F_S
+
+    def at_capacitance(self, c_int):
+        """The same block with another C_int, at its fastest crossing."""
+        if self.block is None:
+            raise LoopError("this integrator has no block figures to take to another C_int")
+        return replace(self, rate=self.block.fastest_rate(c_int), basis=self.block.basis(c_int))
 
     @property
     def clamp(self):
@@ -217,9 +260,9 @@ class Integrator:
         return self.gain / (1 + 1j * np.asarray(frequencies) / self.pole)
 
 
-# the chopped OTA-C integrator of thesis table 5-2, with the 25 uS of the plan
-THESIS_INTEGRATOR = Integrator(gm=25e-6, c_int=120e-12, gain_db=eq.gain_db(25e-6 * 1.5e9),
-                               source="thesis table 5-2")
+# the chopped OTA-C integrator of thesis table 5-2, whose 25 uS is the transconductance into C_int
+THESIS_INTEGRATOR = Integrator(rate=25e-6 / 120e-12, gain_db=eq.gain_db(25e-6 * 1.5e9),
+                               source="thesis table 5-2", basis="gm 25 uS into 120 pF")
 
 
 def _read_toml(path, what):
@@ -250,9 +293,23 @@ def load_integrator(kit_name, directory=DESIGNS):
     if not isinstance(source, str) or not source.strip():
         raise LoopError(f"{path}: entry 'source' must name the run that measured the figures")
     values = {key: _number(path, data, key, key in MAY_BE_ZERO) for key in INTEGRATOR_KEYS}
-    integrator = Integrator(
-        gm=values["gm_us"] * 1e-6,
+    if values["attenuation"] != int(values["attenuation"]):
+        raise LoopError(f"{path}: entry 'attenuation' must be a whole number of units, not {values['attenuation']!r}")
+    if values["mim_low_ratio"] > 1:
+        raise LoopError(f"{path}: entry 'mim_low_ratio' must be at most 1, the MIM's low corner over its typical value")
+    block = Block(
+        gm_in=values["gm_in_us"] * 1e-6,
+        fastest_gm_in=values["fastest_gm_in_us"] * 1e-6,
+        attenuation=int(values["attenuation"]),
         c_int=values["c_int_pf"] * 1e-12,
+        grounded=values["c_grounded_pf"] * 1e-12,
+        mim_low_ratio=values["mim_low_ratio"],
+    )
+    if block.fastest_rate() < block.typical_rate:
+        raise LoopError(f"{path}: the fastest crossing integrates at {block.fastest_rate():.3g} rad/s, slower than"
+                        f" the typical corner's {block.typical_rate:.3g} rad/s")
+    integrator = Integrator(
+        rate=block.fastest_rate(),
         gain_db=values["gain_db"],
         white=values["white_nv"] * 1e-9,
         flicker_corner=values["flicker_corner_hz"],
@@ -260,6 +317,8 @@ def load_integrator(kit_name, directory=DESIGNS):
         swing=values["swing_vpp"],
         raw_offset=values["raw_offset_mv"] * 1e-3,
         source=source,
+        basis=block.basis(),
+        block=block,
     )
     try:
         integrator.clamp
@@ -291,6 +350,7 @@ class Study:
     inl: float
     noise_margin_db: float
     gain_margin_db: float
+    amplifier_margin_db: float
 
 
 def _list(path, data, key, kind=float, length=1):
@@ -337,6 +397,7 @@ def load_study(kit_name, directory=DESIGNS):
         inl=_number(path, data, "inl"),
         noise_margin_db=_number(path, data, "noise_margin_db"),
         gain_margin_db=_number(path, data, "gain_margin_db", zero=True),
+        amplifier_margin_db=_number(path, data, "amplifier_margin_db", zero=True),
     )
 
 
@@ -455,7 +516,7 @@ def discrete_loop(ladder, integrator, f_s=F_S):
     continuous[:nodes, :nodes] = -ladder.conductance / ladder.capacitance[:, None]
     continuous[0, states] = 1 / ladder.capacitance[0]
     if integrator:
-        rate = integrator.gm / integrator.c_int
+        rate = integrator.rate
         continuous[nodes, :nodes] = rate * SENSITIVITY * ladder.pick
         continuous[nodes, nodes] = -rate / integrator.gain
         continuous[nodes, states + 1] = rate
@@ -682,10 +743,10 @@ class Result:
 
     @property
     def hand_peak(self):
-        """Design review R4's figure: thermopile tone amplitude times gm/(2 pi f C_int), then with the pole."""
+        """Design review R4's figure: thermopile tone amplitude times the rate over 2 pi f, then with the pole."""
         integrator = self.integrator
         amplitude = tone_amplitude(self.trace.junction) * SENSITIVITY
-        plain = amplitude * integrator.gm / (2 * math.pi * self.free_tone * integrator.c_int)
+        plain = amplitude * integrator.rate / (2 * math.pi * self.free_tone)
         return plain, plain / math.hypot(1, integrator.pole / self.free_tone)
 
 
@@ -753,7 +814,7 @@ def describe_integrator(integrator):
     clamp = "no clamp" if integrator.swing is None else (
         f"swing {integrator.swing:g} Vpp less {integrator.ripple:.3f} Vpp of chopper ripple"
         f" ({integrator.raw_offset * 1e3:g} mV raw offset), clamp +-{integrator.clamp:.3f} V")
-    text = (f"gm {integrator.gm * 1e6:g} uS, C_int {integrator.c_int * 1e12:g} pF, gain {integrator.gain_db:.1f} dB,"
+    text = (f"rate {integrator.rate:.4g} rad/s ({integrator.basis}), gain {integrator.gain_db:.2f} dB,"
             f" pole {integrator.pole:.2f} Hz, {clamp}")
     if integrator.white > 0:
         text += (f", {integrator.white * 1e9:g} nV/rtHz with a {integrator.flicker_corner:g} Hz flicker corner,"
@@ -867,10 +928,47 @@ def named_runs(integrator, counts, ladder=None):
     }
 
 
+def rate_lines(integrator):
+    block = integrator.block
+    return [f"integrating rate gm_in / (2 N (C_int + C_grounded / 2)): {integrator.rate:.4g} rad/s at the fastest"
+            f" crossing ({integrator.basis}), which every run of the block uses; {block.typical_rate:.4g} rad/s at the"
+            f" typical corner (gm_in {block.gm_in * 1e6:g} uS, capacitors typical)"]
+
+
+def loop_rows(result, study):
+    """The project's rows alosizer:loop_model:* of a design run, as (key, met, figures)."""
+    quasi = result.quasi
+    if "amplifier" not in quasi or "quantization" not in quasi:
+        raise LoopError(f"run {result.name} has no amplifier and quantization terms to judge")
+    terms = (quasi["amplifier"], quasi["quantization"])
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in terms):
+        raise LoopError(f"run {result.name}: the noise terms {terms!r} are not positive numbers")
+    railed = np.asarray(result.railed, dtype=float)
+    residual = np.asarray(result.inl, dtype=float)
+    if not (railed.size and residual.size and np.all(np.isfinite(railed)) and np.all(np.isfinite(residual))):
+        raise LoopError(f"run {result.name} has no clamp share or residual to judge")
+    inputs = result.counts.inputs
+    margin = decibels(terms[1]) - decibels(terms[0])
+    worst = float(np.max(railed))
+    largest = float(np.max(residual))
+    return [
+        ("alosizer:loop_model:clamp", worst <= study.clamp_share,
+         f"worst run on the clamp {worst:.2%} of periods over inputs from {min(inputs):g} to {max(inputs):g}"
+         f" of full scale, at most {study.clamp_share:.1%} wanted"),
+        ("alosizer:loop_model:residual", largest <= study.inl,
+         f"residual after the fit {largest:.2e} of full scale for the worst seed, at most {study.inl:.0e} wanted"),
+        ("alosizer:loop_model:noise", margin >= study.amplifier_margin_db,
+         f"amplifier {decibels(terms[0]):.1f} dB against quantization {decibels(terms[1]):.1f} dB"
+         f" (quasi-linear), {abs(margin):.1f} dB {'under' if margin >= 0 else 'over'} it, at least"
+         f" {study.amplifier_margin_db:g} dB under wanted"),
+    ]
+
+
 def report(kit, integrator, gain_target, study, out):
     ladder = thermal_ladder()
     lines = [f"{kit.name}: integrator figures from {integrator.source} (designs/integrator_{kit.name}.toml),"
              f" gain target {gain_target:g} dB"]
+    lines += rate_lines(integrator)
     lines += ladder_lines(ladder, ladder_variants())
     runs = named_runs(integrator, study.counts, ladder)
     for name, result in runs.items():
@@ -881,6 +979,9 @@ def report(kit, integrator, gain_target, study, out):
             lines.append(f"  thesis: {THESIS_FIGURES[name]}")
         if name in ("verdict", "design"):
             lines += verdict_lines(result)
+    lines.append("rows of the design run:")
+    for key, met, figures in loop_rows(runs["design"], study):
+        lines.append(f"  {key} {'met' if met else 'missed'}: {figures}")
     folder = Path(out) / kit.name / "loop"
     lines += [f"plot {path}" for path in plots(folder, ladder, runs)]
     return lines
@@ -963,7 +1064,7 @@ def study_rows(integrator, study, ladder=None):
     rows = []
     for c_int_pf in study.c_int_pf:
         for gain_db in study.gain_db:
-            point = replace(integrator, c_int=c_int_pf * 1e-12, gain_db=gain_db)
+            point = replace(integrator.at_capacitance(c_int_pf * 1e-12), gain_db=gain_db)
             rows.append((c_int_pf, gain_db, run_loop("design", ladder, point, KTR_DENSITY, study.counts)))
     return rows
 
@@ -1042,7 +1143,8 @@ def study_lines(kit, integrator, gain_target, study):
     rows = study_rows(integrator, study)
     counts = study.counts
     lines = [
-        f"{kit.name} study in the design setting (4kTR of 168 kOhm), gm {integrator.gm * 1e6:g} uS,"
+        f"{kit.name} study in the design setting (4kTR of 168 kOhm), rate {integrator.rate:.4g} rad/s at"
+        f" {integrator.block.c_int * 1e12:g} pF ({integrator.basis}),"
         f" swing {integrator.swing:g} Vpp less the ripple of {integrator.raw_offset * 1e3:g} mV raw offset,"
         f" figures from {integrator.source}; {len(counts.seeds)} seeds by {len(counts.inputs)} inputs,"
         f" {counts.periods} periods each",
@@ -1064,11 +1166,11 @@ def study_lines(kit, integrator, gain_target, study):
                      f" to {max(study.gain_db):g} dB keeps the loop within the criteria, so the gain target is"
                      f" {target:g} dB, the lowest studied gain with {study.gain_margin_db:g} dB over the"
                      f" {row_db:g} dB row")
-    chosen = replace(integrator, c_int=c_int * 1e-12, gain_db=target)
+    chosen = replace(integrator.at_capacitance(c_int * 1e-12), gain_db=target)
     lines.append("the chosen point on the other ladders and without the chopper ripple:")
     lines.append(HEADER)
     lines += [_row(name, result, study) for name, result in sensitivity_rows(chosen, study)]
-    held = (integrator.c_int * 1e12, gain_target)
+    held = (integrator.block.c_int * 1e12, gain_target)
     agree = math.isclose(held[0], c_int) and math.isclose(held[1], target)
     lines.append(f"designs/integrator_{kit.name}.toml holds C_int {held[0]:g} pF and a gain target of {held[1]:g} dB,"
                  f" which {'agrees with' if agree else 'differs from'} the choice")

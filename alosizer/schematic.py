@@ -190,4 +190,34 @@ def netlist_schematic(sch_path, kit, out_dir):
         fail("no .ends line")
     if not any(line[:1] in ("X", "x") for line in lines):
         fail("the netlist has no devices")
+    target.write_text(with_mismatch_multiplier(text, kit))
     return target
+
+
+def with_mismatch_multiplier(text, kit):
+    """The netlist with each m=N of a kit MOS repeated as the multiplier that the kit's mismatch reads.
+
+    SKY130's models draw one single-finger mismatch per instance unless mult is given, so m=50 alone
+    shows the mismatch of one finger; with mult=50 beside it the schematic's mismatch is that of the 50
+    drawn fingers. The kit's symbols write m= alone for LVS, and netgen drops mult.
+    """
+    names = {}
+    for kind in ("nmos", "pmos"):
+        entry = kit.devices[kind]
+        if entry.get("mismatch_multiplier"):
+            names[entry["model"].lower()] = entry["mismatch_multiplier"]
+    if not names:
+        return text
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        model = next((field.lower() for field in fields[1:] if field.lower() in names), None)
+        if fields and fields[0][:1] in ("X", "x") and model:
+            counts = [field for field in fields if field.lower().startswith("m=")]
+            if len(counts) != 1:
+                raise SchematicError(f"{fields[0]}: {len(counts)} m= entries on a {model}")
+            name = names[model]
+            if not any(field.lower().startswith(f"{name}=") for field in fields):
+                line = f"{line} {name}={counts[0].split('=', 1)[1]}"
+        lines.append(line)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

@@ -512,7 +512,7 @@ def offset_study(design, table, typical_figures, coefficients):
         abeta = coefficients[kind]["abeta_pct_um"] / 100
         sigma_ron = r_on * abeta / math.sqrt(_total(s[switch]) * s[switch]["l"])
         v_d = eq.cascode_mismatch_voltage(sigma_vgs, sigma_ron, current)
-        c_node = devices[role]["cgg"] / 2 + devices[role]["cdb"]
+        c_node = folding_capacitance(typical_figures, side)
         terms[f"cascode mismatch, {side} output chopper"] = eq.cascode_mismatch_offset(
             CHOPPER_HZ, c_node, c_node, v_d, typical_figures[node], gm_in)
         # the charge of one switch's channel, mismatched by its threshold mismatch
@@ -523,6 +523,20 @@ def offset_study(design, table, typical_figures, coefficients):
                                                                                   s["switch_in"]["l"])
     terms["input chopper"] = eq.input_chopper_offset(r_on, r_on, THERMOPILE_LEG, charge, CHOPPER_HZ)
     return raw, terms
+
+
+def folding_capacitance(figures, side):
+    """Capacitance (F) of one node that an output chopper switches between the cascodes' sources.
+
+    The switched nodes are the drains of the stack below the chopper: on the nmos side the input device's
+    and the sink cascode's, on the pmos side the load cascode's. The cascodes' own sources do not move.
+    """
+    devices = figures["devices"]
+    if side == "nmos":
+        return devices["pair"]["cdb"] + devices["sink_cascode"]["cdb"]
+    if side == "pmos":
+        return devices["load_cascode"]["cdb"]
+    raise ValueError(f"side must be 'nmos' or 'pmos', not {side!r}")
 
 
 def _channel_capacitance(table, kind, entry):

@@ -15,11 +15,21 @@ def model_lines(kit, process, mismatch=False):
     return [f".lib {kit.path('models.lib')} {section}"]
 
 
+def compatibility(kit):
+    """The set lines of the kit's own ngspice start file, such as SKY130's ngbehavior=hsa."""
+    path = kit.path("models.spiceinit")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: the kit's ngspice start file is not readable ({error})") from None
+    return [line.strip() for line in text.splitlines() if line.split()[:1] == ["set"]]
+
+
 def run(kit, folder, deck, seed=1, name="deck"):
     """Run one deck with one thread in its own folder; return (output text, seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = [f"set rndseed={seed}", "set num_threads=1"]
+    init = compatibility(kit) + [f"set rndseed={seed}", "set num_threads=1"]
     osdi = kit.models.get("osdi")
     if osdi:
         init.append(f"osdi '{kit.path('models.osdi')}'")

@@ -18,7 +18,17 @@ sweeps VGS and VDS in one nested DC sweep and steps VSB with ``alter``. The seco
 sources over the noise grid and runs one ``.noise`` analysis at each point. Every drain current is
 sensed by its own source and the senses are summed into one output, so the noise summary of that one
 analysis gives the drain current density of each device. Every run has its own folder under
-``build/KIT/lut/runs/`` and one thread, and the corners run in parallel (``--jobs``).
+``build/KIT/lut/runs/`` and one thread, and the corners run in parallel (``--jobs``). Every run of the
+project's own harness (``alosizer.spice.run``: the tables, the predictions and the tests) takes the
+``set`` lines of the kit's own ngspice start file, as signoff's runs do: ``ngbehavior=hsa`` and
+``ng_nomodcheck`` on SKY130, none on SG13G2, whose start file sets no mode. One table point (an nfet of
+10 um by 1 um at VGS 0.5 V and half the supply) gives the same ID and gm within 1 % in both modes on both
+kits (``tests/test_spice.py``), and the committed points of ``tests/cases/KIT_points.json`` came out equal
+to 1e-6 when the tables were swept again in the kit's mode (pytest of 2026-12-23).
+
+The SKY130 grid runs to L = 20 um, the end of both devices' length bin that starts at 8 um, because the
+devices inside the chopped path need long channels for their flicker at the chopper frequency
+(``doc/integrator.rst``, Noise in the band after chopping). The SG13G2 grid still ends at 8 um.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +37,7 @@ analysis gives the drain current density of each device. Every run has its own f
      - SKY130
      - SG13G2
    * - L (um)
-     - 0.15, 0.25, 0.5, 1, 2, 4, 8
+     - 0.15, 0.25, 0.5, 1, 2, 4, 8, 12, 20
      - 0.13, 0.25, 0.5, 1, 2, 4, 8
    * - VGS, VDS
      - 0 to 2.0 V in 25 mV steps
@@ -114,7 +124,45 @@ pfet's 0.5 to 1.2 times. The tables follow the models, against which the design 
 Lookup
 ------
 
-``alosizer.gmid.Table`` interpolates linearly in log L, VSB, VGS and VDS. Every lookup raises
+``alosizer.gmid.Table`` interpolates linearly in log L, VSB, VGS and VDS, and reads ID/W in its
+logarithm. ID/W rises exponentially with VGS in weak inversion, where a linear interpolation between
+nodes read it 8 to 54 % high at the points below; gm/ID, gds/ID and the noise ratios vary slowly enough
+to be read linearly. The four points lie between the nodes of L, VGS and VSB, in weak inversion, at the
+slow or the fast corner, and are held against direct ngspice operating points within 5 % on ID/W and gm
+(``tests/test_gmid.py``; the points and their figures are ``tests/cases/offnode_points.json``, written by
+``tests/cases/make_offnode_points.py``). The errors of the lookup against those operating points, on the
+tables of ``make characterise`` of 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner, device
+     - L (um), VGS, VDS, VSB (V)
+     - gm/ID
+     - ID/W (gm), linear
+     - ID/W (gm), logarithmic
+   * - SKY130, ss_m40_1v62, nfet
+     - 1.5, 0.4125, 0.45, 0.3
+     - 36.2
+     - +47.9 % (+47.9 %)
+     - -2.5 % (-2.5 %)
+   * - SKY130, ff_50_1v62, pfet
+     - 3, 0.6125, 0.45, 0.1
+     - 27.0
+     - +44.2 % (+43.7 %)
+     - +0.6 % (+0.2 %)
+   * - SG13G2, ss_m40_1v08, pmos
+     - 3, 0.2875, 0.3, 0.1
+     - 42.1
+     - +54.2 % (+54.0 %)
+     - +0.4 % (+0.3 %)
+   * - SG13G2, ff_50_1v08, nmos
+     - 6, 0.1625, 0.3, 0.25
+     - 22.7
+     - +8.1 % (+8.0 %)
+     - -1.4 % (-1.5 %)
+
+Every lookup raises
 ``TableError`` for a point outside the grid, naming the axis (L, VSB, VGS or VDS) and whether the table or
 the noise grid is meant, and for a result that is not a finite number. The VDS = 0 column carries no
 current, so gm/ID and every lookup that needs it fail below 25 mV of VDS, and the noise quantities fail

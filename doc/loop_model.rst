@@ -5,9 +5,10 @@ The loop is the second-order thermal sigma-delta modulator of *A Low-Power Therm
 Technology*, section 3.4: the chip's thermal mass as the first filter, the chopped OTA-C integrator as
 the second, a preamplifier of 60 dB and a one-bit quantizer whose decision steers 25 mW to one heater of
 a pair. ``alosizer loop --kit KIT`` runs it in the time domain, one clock period at a time, for every
-seed and DC input of the kit's loop file at once, and sets each simulated figure beside the quasi-linear
-one of thesis equations 3-6 to 3-10. ``alosizer loop --kit KIT --study`` first sweeps C_int and the DC
-gain in the design setting and chooses both. Plots are written to ``build/KIT/loop/``.
+seed and DC input of the kit's loop file at once, sets each simulated figure beside the quasi-linear
+one of thesis equations 3-6 to 3-10, and judges the project's rows ``alosizer:loop_model:*``.
+``alosizer loop --kit KIT --study`` first sweeps C_int and the DC gain in the design setting and chooses
+both. Plots are written to ``build/KIT/loop/``.
 
 Files
 -----
@@ -19,17 +20,21 @@ Files
      - Holds
      - Read by
    * - ``designs/integrator_KIT.toml``
-     - the integrator's figures, the chosen C_int and gain target, and ``source``, which names the run
+     - the integrator's figures, the chosen C_int and gain target, and ``source``, which names the runs
        that measured the figures
      - the loop model and the sizer
    * - ``designs/loop_KIT.toml``
-     - the study's capacitances and gains, the seeds, inputs and counts of every run, and the study's
-       criteria
+     - the study's capacitances and gains, the seeds, inputs and counts of every run, and the criteria
+       of the study and of the rows
      - the loop model
 
 The integrator file is the one source of the integrator's figures, so the figures studied are the
-figures built. Until a signoff run of the integrator exists, they are the plan's budget (Chopped
-integrator, Budgets) and ``source`` says "plan budget, not measured".
+figures built. The SKY130 file holds the built block's figures after extraction, and ``source`` names
+the signoff runs that measured them: ``signoff run signoff/integrator_sky130.toml --release`` of
+2026-12-22 for the gain, swing and residual offset, and ``signoff sim signoff/integrator_sky130.toml
+noise --samples 0`` on the extracted netlist of 2026-12-23 for the noise. SG13G2 has no block yet, so
+its figures are the plan's budget (Chopped integrator, Budgets) and ``source`` says "plan budget, not
+measured".
 
 .. list-table::
    :header-rows: 1
@@ -41,41 +46,116 @@ integrator, Budgets) and ``source`` says "plan budget, not measured".
    * - ``c_int_pf``
      - 50
      - 59
-     - integrating capacitance, chosen by the study (pF)
+     - floating integrating capacitance, chosen by the study (pF)
    * - ``gain_target_db``
      - 73
      - 73
      - DC gain the sizer must reach at the worst corner, chosen by the study (dB)
+   * - ``c_grounded_pf``
+     - 2
+     - 2
+     - grounded MIM from each output to ground (pF)
+   * - ``gm_in_us``
+     - 87.1
+     - 80
+     - transconductance of each input device at the typical corner (uS)
+   * - ``fastest_gm_in_us``
+     - 110.1
+     - 99.2
+     - the same at the fastest crossing (uS)
+   * - ``mim_low_ratio``
+     - 0.88
+     - 0.9
+     - MIM capacitance at its low corner over its typical value
+   * - ``attenuation``
+     - 1
+     - 1
+     - attenuation N of the integrating current, a whole number
    * - ``gain_db``
-     - 80
+     - 99.05
      - 78
-     - DC gain the loop runs with (dB)
-   * - ``gm_us``
-     - 50
-     - 80
-     - transconductance of each input device (uS)
+     - DC gain the loop runs with, lowest corner (dB)
    * - ``swing_vpp``
-     - 1.0
+     - 0.869
      - 0.85
-     - differential swing at the low supply (V)
+     - differential swing, lowest corner (V)
    * - ``white_nv``
-     - 32
+     - 64.42
      - 30
-     - input white noise at 50 C (nV/rtHz)
+     - input density in the band after chopping, highest corner (nV/rtHz)
    * - ``flicker_corner_hz``
      - 0.1
      - 0.1
      - corner of the residual baseband flicker after chopping, assumed (Hz)
    * - ``offset_uv``
+     - 0.71
      - 5
-     - 5
-     - residual input offset, 3 sigma (uV)
+     - residual input offset, abs(mean) + 3 sigma (uV)
    * - ``raw_offset_mv``
-     - 3
+     - 1.73
      - 3
      - raw input offset before chopping, 3 sigma (mV)
 
-A missing, garbled or negative entry stops the command with a message that names the file and the entry.
+Of the SKY130 figures, the gain (99.05 to 100.74 dB over the four corners), the swing (0.869 to
+1.171 V), the residual offset (40 samples) and the noise are measured after extraction. The noise is the
+noise bench's ``white_nv``, the static spectrum folded over the odd harmonics of the 4096 Hz chopper:
+60.91, 50.46, 64.42 and 63.44 nV/rtHz at tt_27_1v80, ss_m40_1v62, ff_50_1v62 and ff_50_1v98, over a
+static floor of 33.77, 26.01, 36.98 and 36.26 nV/rtHz. Both transconductances and the raw offset are
+the sizer's predictions (``alosizer.flow.size_integrator`` at commit 9f124dd, and
+``views/sky130/chopper_integrator.md``). The MIM ratio is worked from the kit's cap_low corner
+(1.778 fF/um2 and 0.03 fF/um against 2.00 fF/um2 and 0.19 fF/um) on the drawn units of C_int and of
+the grounded capacitors. The flicker corner is assumed, and nothing measures it yet.
+
+A missing, garbled or negative entry stops the command with a message that names the file and the entry,
+and so does an attenuation that is not a whole number, a MIM ratio over 1, or a fastest crossing that
+integrates more slowly than the typical corner.
+
+Integrating rate
+----------------
+
+Each side of the folded cascode carries gm_in / 2 of the differential input, divided by the attenuation
+N, into the floating C_int, and the two grounded capacitors add in series across it. The integrator's
+output therefore moves at gm_in / (2 N (C_int + C_grounded / 2)) per volt of differential input.
+
+The loop runs every block at its fastest crossing, where the pair's gm/ID is highest at its fixed bias
+current (ss, -40 C) and every MIM is at its low corner, with the gain and the swing of their lowest
+corners. These need not be one corner (the SKY130 block's lowest swing is at ff_50_1v62), so the
+combination is the pessimistic one. The report prints the rate it ran and the figures it came from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - gm_in at the typical corner
+     - 87.1 uS
+     - 80 uS
+   * - gm_in at the fastest crossing
+     - 110.1 uS (ss_m40_1v62)
+     - 99.2 uS (24 % over typical)
+   * - C_int + C_grounded / 2, typical
+     - 51 pF
+     - 60 pF
+   * - MIM at its low corner
+     - 0.88 of typical
+     - 0.9 of typical
+   * - rate at the typical corner
+     - 8.54e5 rad/s
+     - 6.67e5 rad/s
+   * - rate at the fastest crossing
+     - 1.23e6 rad/s
+     - 9.19e5 rad/s
+
+The offset study's open-loop transient of the SKY130 block (bench prototype, no mismatch, clock running)
+rose at 8.46e5 rad/s at the typical corner (``doc/offset_study.rst``, Servo), 0.9 % under the model's
+8.54e5 rad/s. A test holds the model's rate
+to the measured ramp within 3 %. An earlier version of the model took gm as the whole current into
+C_int and ran the same block at 1.71e6 rad/s. A copy of the model with that error planted again
+(``tests/faults/loop_rate_without_half.patch``) is run against the test, which must fail on it.
+
+The thesis's integrator keeps its own figures. Its 25 uS is the transconductance into 120 pF, so it
+integrates at 2.08e5 rad/s.
 
 Fixed figures
 -------------
@@ -223,20 +303,21 @@ NTF_en(0) implies, at every distance.
 Two comparisons that an earlier version of this manual made do not check the ladder. The first-order
 loop's peak (96.6 Hz in the first-order run below) is the peak of its quasi-linear NTF, which lies where
 the loop gain with K in it comes closest to -1, so it is set by K and thereby by the 64 uV noise, not by
-the ladder's -180 degree point. The -90 degree point is the second-order tone only for an ideal integrator. With the integrator's
-real pole the quasi-linear loop reaches -180 degrees at 25.2 Hz for the thesis's integrator, 41.0 Hz on
-SKY130 and 49.2 Hz on SG13G2 (at the budget's gain). The unclamped runs' tones lie within 6 % of those
-figures (23.8, 39.4 and 47.4 Hz), and the clamp raises the tone by a fifth to a quarter.
+the ladder's -180 degree point. The -90 degree point is the second-order tone only for an ideal
+integrator. With the integrator's real pole the quasi-linear loop reaches -180 degrees at 25.2 Hz for
+the thesis's integrator, 27.0 Hz for the built SKY130 block and 43.0 Hz for the SG13G2 budget. The
+unclamped runs' tones lie within 6 % of those figures (23.8, 25.6 and 41.2 Hz), and the clamp raises
+the tone to 47.6 Hz on SKY130 and 49.6 Hz on SG13G2.
 
 Integrator and model
 --------------------
 
-The integrator is a transconductance gm into C_int with a DC gain A_0, so its pole is
-gm/(2 pi A_0 C_int). Its input white and residual flicker noise and its residual offset are a voltage in
-series with the thermopile. Its output is clamped at the swing less the triangular ripple that the
-chopped raw offset leaves on it, gm V_os,raw / (C_int f_s) peak to peak, because each chopper half period
-lasts one clock period. The quantizer samples in the middle of each half period, where the ripple crosses
-its mean, so the ripple takes swing but adds no error.
+The integrator is an integrator at the rate above with a DC gain A_0, so its pole is rate / (2 pi A_0).
+Its input noise in the band after chopping, its residual flicker noise and its residual offset are a
+voltage in series with the thermopile. Its output is clamped at the swing less the triangular ripple
+that the chopped raw offset leaves on it, rate V_os,raw / f_s peak to peak, because each chopper half
+period lasts one clock period. The quantizer samples in the middle of each half period, where the ripple
+crosses its mean, so the ripple takes swing but adds no error.
 
 .. list-table::
    :header-rows: 1
@@ -244,15 +325,15 @@ its mean, so the ripple takes swing but adds no error.
    * - Figure
      - SKY130
      - SG13G2
-   * - ripple of 3 mV raw offset at the chosen C_int
-     - 0.366 Vpp
-     - 0.497 Vpp
+   * - ripple of the raw offset at the fastest crossing
+     - 0.259 Vpp (1.73 mV)
+     - 0.336 Vpp (3 mV)
    * - clamp
-     - +-0.317 V
-     - +-0.177 V
+     - +-0.305 V
+     - +-0.257 V
 
-The plan's Budgets section gives about 0.18 Vpp for 3 mV at 50 pF, which is half of the differential
-ripple worked above.
+At gm_in 50 uS and 50 pF, 3 mV of raw offset leaves 0.183 Vpp, as the plan's Budgets section gives. An
+earlier version of this manual doubled that figure, because the model then ran twice the rate.
 
 Each clock period the quantizer takes the sign of the integrator output (of the thermopile voltage plus
 noise in the first-order loop), and the heater power is held for the next period. The thermal ladder and
@@ -269,14 +350,14 @@ intended densities within 10 % by the tests.
 
 The in-band noise of a run is the mean one-sided density of its bitstream between 0.25 Hz (two bins of a
 65536-period Welch segment) and 1 Hz, times 1 Hz. The quasi-linear figures are read the same way, over
-the same frequencies, with K = E[|y|]/E[y^2] from the runs at zero input. The flicker below 0.25 Hz is
-therefore not counted. The mean of each bitstream is taken under a Blackman-Harris window, because a
+the same frequencies, with ``K = E[|y|] / E[y^2]`` from the runs at zero input. The flicker below
+0.25 Hz is therefore not counted. The mean of each bitstream is taken under a Blackman-Harris window, because a
 plain mean keeps an error of about f_s / (pi N f_tone) from the 20 to 90 Hz tone, some 1e-3 of full
 scale, which would pass for nonlinearity. The linearity is a straight-line fit of the means of the nine
 inputs from -0.8 to 0.8 of full scale for each seed, and the residual is the largest distance from that
 line, in units of full scale (P_ref). The peak the loop demands is read on unclamped runs at zero input,
-one per seed, next to design review R4's hand figure: the thermopile tone amplitude times
-gm/(2 pi f C_int), and that divided by the integrator's pole factor.
+one per seed, next to design review R4's hand figure: the thermopile tone amplitude times the rate over
+2 pi f, and that divided by the integrator's pole factor.
 
 The quasi-linear functions leave out the loop's one-period delay, as the thesis does (4.4 degrees at
 100 Hz). Equation 3-9 is a two-sided density, so the in-band figures count it twice. All noise is given
@@ -285,9 +366,10 @@ at the modulator output, in dB of full scale.
 Runs
 ----
 
-Made by ``python3 -m alosizer loop --kit sky130`` and ``python3 -m alosizer loop --kit sg13g2``. Each run
-has 8 seeds by 9 inputs of 262144 periods. The reproduction and first-order runs are the same on both
-kits. Noise figures are the mean of the runs, then the lowest and the highest run.
+Made by ``.venv/bin/python -m alosizer loop --kit sky130`` and ``.venv/bin/python -m alosizer loop --kit
+sg13g2`` (2026-12-23). Each run has 8 seeds by 9 inputs of 262144 periods. The reproduction and
+first-order runs are the same on both kits. Noise figures are the mean of the runs, then the lowest and
+the highest run.
 
 .. list-table:: Thesis setting
    :header-rows: 1
@@ -350,7 +432,7 @@ thesis's own integrator leaves a residual of 8.4e-4 of full scale without noise,
 thesis reports 14. The ladder's DC transfer, half of what the thesis implies, halves the loop gain that
 holds the bitstream to its input. Whether that explains the difference was not run.
 
-.. list-table:: Sized integrator, figures of the integrator file (plan budget)
+.. list-table:: Sized integrator: SKY130 as built, SG13G2 on the plan's budget
    :header-rows: 1
 
    * - Figure
@@ -363,118 +445,160 @@ holds the bitstream to its input. Whether that explains the difference was not r
      - 4kTR
      - 64 uV per period
      - 4kTR
+   * - rate at the fastest crossing
+     - 1.23e6 rad/s
+     - 1.23e6 rad/s
+     - 9.19e5 rad/s
+     - 9.19e5 rad/s
    * - gain, pole
-     - 80 dB, 15.9 Hz
-     - 80 dB, 15.9 Hz
-     - 78 dB, 27.2 Hz
-     - 78 dB, 27.2 Hz
+     - 99.05 dB, 2.18 Hz
+     - 99.05 dB, 2.18 Hz
+     - 78 dB, 18.4 Hz
+     - 78 dB, 18.4 Hz
    * - in-band noise, simulated
-     - -53.1 dB (-57.1 to -48.6)
-     - -71.0 dB (-78.3 to -66.6)
-     - -52.0 dB (-55.6 to -47.3)
-     - -71.2 dB (-74.7 to -67.8)
+     - -52.5 dB (-55.9 to -48.8)
+     - -70.0 dB (-73.8 to -65.0)
+     - -52.7 dB (-58.3 to -47.8)
+     - -72.3 dB (-78.7 to -68.1)
    * - quasi-linear total
      - -57.5 dB
-     - -69.6 dB
-     - -57.6 dB
-     - -72.1 dB
+     - -78.2 dB
+     - -57.5 dB
+     - -69.4 dB
    * - quasi-linear quantization
-     - -69.9 dB
+     - -88.3 dB
+     - -88.2 dB
      - -69.8 dB
-     - -72.7 dB
-     - -72.5 dB
+     - -69.6 dB
    * - quasi-linear thermopile
+     - -57.5 dB
+     - -83.1 dB
      - -57.8 dB
      - -83.4 dB
-     - -57.7 dB
-     - -83.3 dB
    * - quasi-linear amplifier
-     - -86.9 dB
-     - -86.9 dB
-     - -87.4 dB
-     - -87.4 dB
+     - -80.6 dB
+     - -80.6 dB
+     - -87.5 dB
+     - -87.5 dB
    * - K at zero input
      - 0.00365 1/V
      - 0.00361 1/V
-     - 0.00640 1/V
-     - 0.00626 1/V
+     - 0.00450 1/V
+     - 0.00444 1/V
    * - peak tone (loop -180 degrees)
-     - 48.2 Hz (41.0 Hz)
-     - 47.9 Hz (41.0 Hz)
-     - 62.2 Hz (49.2 Hz)
-     - 60.6 Hz (49.2 Hz)
+     - 48.4 Hz (27.0 Hz)
+     - 47.6 Hz (27.0 Hz)
+     - 50.4 Hz (43.0 Hz)
+     - 49.6 Hz (43.0 Hz)
    * - periods on the clamp
-     - 31.4 % (28.4 to 35.7)
-     - 38.5 % (33.9 to 45.0)
-     - 39.4 % (37.0 to 42.7)
-     - 50.1 % (48.4 to 54.9)
+     - 43.4 % (42.1 to 46.4)
+     - 51.0 % (48.8 to 55.5)
+     - 31.8 % (29.0 to 36.1)
+     - 39.3 % (34.4 to 45.6)
    * - peak at zero input without the clamp
-     - 0.91 V
-     - 0.73 V
-     - 0.83 V
-     - 0.62 V
-   * - hand figure with the pole
-     - 0.71 V
-     - 0.71 V
-     - 0.61 V
+     - 2.58 V
+     - 2.28 V
+     - 0.75 V
      - 0.60 V
+   * - hand figure with the pole
+     - 2.26 V
+     - 2.27 V
+     - 0.58 V
+     - 0.58 V
    * - thermal swing
+     - +-23.2 mK
+     - +-19.5 mK
      - +-22.0 mK
-     - +-18.0 mK
-     - +-21.3 mK
-     - +-15.1 mK
+     - +-17.2 mK
    * - bitstream gain (quasi-linear)
-     - 0.886 (0.965)
+     - 0.878 (0.996)
+     - 0.878 (0.996)
      - 0.886 (0.964)
-     - 0.891 (0.975)
-     - 0.890 (0.974)
-   * - residual after the fit
+     - 0.887 (0.964)
+   * - residual after the fit, mean of the seeds
+     - 1.5e-2
+     - 1.6e-2
      - 1.4e-2
      - 1.4e-2
-     - 1.2e-2
-     - 1.2e-2
-   * - DC error of the 5 uV residual offset through NTF_en(0), and the fits' offset
+   * - DC error of the residual offset through NTF_en(0), and the fits' offset
+     - 9.4e-4 (fit 9.1e-4)
+     - 9.4e-4 (fit 8.2e-4)
      - 6.4e-3 (fit 6.2e-3)
      - 6.4e-3 (fit 6.2e-3)
-     - 6.5e-3 (fit 6.2e-3)
-     - 6.5e-3 (fit 6.1e-3)
 
 The integrator clips in every sized run, a third to a half of the periods, and the clamp holds it off the
-DC level that a large input needs, so the bitstream gain falls 8 to 9 % below the quasi-linear figure and
-the residual reaches 1.2e-2 to 1.4e-2 of full scale, about 6 bits. The peaks without the clamp agree with
-the hand figure within 4 % in the design runs, and in the verdict runs the 64 uV noise adds 25 to 35 %.
-The offset error is static and can be calibrated (thesis section 5.1.1).
+DC level that a large input needs, so the bitstream gain falls 8 to 12 % below the quasi-linear figure
+and the residual reaches 1.4e-2 to 1.6e-2 of full scale, about 6 bits. In the design runs the peaks
+without the clamp agree with the hand figure within 1 % on SKY130 and 3 % on SG13G2, and in the verdict
+runs the 64 uV noise adds 14 to 29 %. The offset error is static and can be calibrated (thesis section
+5.1.1).
 
 Verdict
 -------
 
 The requirement asks that the sized amplifier's in-band electronic noise stays below the quantization
-noise. Quasi-linear with each run's own K, the amplifier's term lies 17 dB below the quantization term on
-SKY130 and 15 dB below it on SG13G2, in both settings, so the verdict holds. At the chosen 73 dB the
-amplifier's term lies 15 to 16 dB below the simulated total of the study's design run. The simulated
-total less the quasi-linear thermopile and amplifier terms, which is quantization noise with the clamp's
-share, lies higher still (-54.9 and -71.4 dB on SKY130, -53.3 and -71.6 dB on SG13G2), so the verdict
-holds against the nonlinear runs too. Raising the amplifier's density 100 times turns it, which the tests
-check.
+noise. With the built SKY130 block it does not. Quasi-linear with each run's own K, the amplifier's term
+of -80.6 dB (64.42 nV/rtHz) lies about 7.7 dB over the quantization term in both settings. The
+quantization term is that low because 99 dB of gain shapes it far, while the simulated noise of the
+design run (-70.0 dB) lies 8 dB over the quasi-linear total, set by the clamp. The simulated total less
+the quasi-linear thermopile and amplifier terms, which is quantization noise with the clamp's share,
+lies at -54.1 dB (verdict) and -70.7 dB (design), over the amplifier's term. On the SG13G2 budget the
+amplifier's term lies 17.7 dB (verdict) and 17.9 dB (design) under the quantization term. Raising the
+amplifier's density 100 times across the point where the two terms meet turns the verdict, which the
+tests check on both kits.
 
 The quasi-linear verdict weakens as the gain rises, because more gain shapes the quasi-linear
-quantization noise further while the amplifier's term stays. At 100 dB it fails on both kits (the study's
-ql qn and ql amp columns: -88.6 against -86.6 dB on SKY130, -93.7 against -87.2 dB on SG13G2), while the
-simulated noise stays near -72 dB, 15 dB above the amplifier, because the clamp and not the gain sets it.
+quantization noise further while the amplifier's term stays. On SKY130 at 50 pF (the study's ql qn and
+ql amp columns) the amplifier's term lies 17.3 dB under the quantization term at 70 dB, 10.7 dB at
+80 dB and 1.0 dB at 90 dB, and 8.5 dB over it at 100 dB. On SG13G2 at 59 pF it lies 3.0 dB over it at
+100 dB. The simulated noise stays between -69.6 and -72.8 dB at every gain, because the clamp and not
+the gain sets it.
+
+Rows
+----
+
+The project's rows judge the design run (4kTR) of the integrator file's block at its fastest crossing,
+with the lowest corner's gain and swing. The report prints each row as met or missed. The limits are
+``clamp_share``, ``inl`` and ``amplifier_margin_db`` of the loop file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Met when
+     - SKY130, as built
+     - SG13G2, budget
+   * - ``alosizer:loop_model:clamp``
+     - no run spends more than 0.1 % of its periods on the clamp, at DC inputs from -0.8 to 0.8 of full
+       scale
+     - missed, 55.5 % in the worst run
+     - missed, 45.6 %
+   * - ``alosizer:loop_model:residual``
+     - no seed's residual after the fit exceeds 1e-3 of full scale
+     - missed, 1.62e-2
+     - missed, 1.39e-2
+   * - ``alosizer:loop_model:noise``
+     - the amplifier's quasi-linear term lies at least 3 dB under the quantization term
+     - missed, 7.7 dB over it
+     - met, 17.9 dB under it
+
+The rows stay on the pending list with these figures (``signoff/pending``).
 
 Study
 -----
 
-Made by ``python3 -m alosizer loop --kit sky130 --study`` and ``python3 -m alosizer loop --kit sg13g2
---study`` (about 140 s per kit on one core, study and runs together). Every point is a design run
-(4kTR) with the budget's gm, swing and raw offset, 8 seeds by 9 inputs of 262144 periods, and the clamp
-set to the swing less the ripple at that C_int. A point meets the criteria of the loop file when no run
-spends more than 0.1 % of its periods on the clamp, no seed's residual exceeds 1e-3 of full scale (about
-what the thesis's own integrator reaches in this model), and the simulated noise lies at most 3 dB over
-the quasi-linear thermopile and amplifier floor, where quantization noise would equal it. Dividing the
-integrating current was rejected at review (findings S1 to S3 of the design review) and is not studied.
+Made by ``.venv/bin/python -m alosizer loop --kit sky130 --study`` and ``.venv/bin/python -m alosizer
+loop --kit sg13g2 --study`` (2026-12-23, 2 minutes 24 s and 2 minutes 14 s, study and runs together, the
+two kits at once on one thread each). Every point is a design run (4kTR) of the integrator file's block
+at its fastest crossing: the rate follows the studied C_int with the file's gm_in, grounded capacitors,
+MIM ratio and attenuation, the swing and raw offset are the file's, and the clamp is the swing less the
+ripple at that rate. Each point has 8 seeds by 9 inputs of 262144 periods. A point meets the criteria of
+the loop file when no run spends more than 0.1 % of its periods on the clamp, no seed's residual exceeds
+1e-3 of full scale (about what the thesis's own integrator reaches in this model), and the simulated
+noise lies at most 3 dB over the quasi-linear thermopile and amplifier floor, where quantization noise
+would equal it. The attenuation is not swept.
 
-.. list-table:: SKY130, 50 pF (clamp +-0.317 V)
+.. list-table:: SKY130, 50 pF (clamp +-0.305 V)
    :header-rows: 1
 
    * - Gain (dB)
@@ -487,73 +611,73 @@ integrating current was rejected at review (findings S1 to S3 of the design revi
      - Residual, worst seed
      - Bitstream gain
    * - 70
-     - 50.3
-     - 59.4
-     - -72.1
-     - -63.6
-     - 0.25
-     - 12.2 %
-     - 8.1e-3
-     - 0.900
-   * - 73
-     - 35.6
-     - 52.9
-     - -72.5
+     - 61.7
+     - 64.1
+     - -70.4
      - -63.8
+     - 0.25
+     - 13.1 %
+     - 7.3e-3
+     - 0.903
+   * - 73
+     - 43.7
+     - 57.2
+     - -70.3
+     - -64.0
      - 0.36
-     - 29.3 %
-     - 9.4e-3
-     - 0.896
+     - 30.9 %
+     - 8.7e-3
+     - 0.897
    * - 76
-     - 25.2
-     - 50.1
-     - -72.7
-     - -66.1
-     - 0.49
-     - 38.3 %
+     - 30.9
+     - 54.0
+     - -70.6
+     - -66.3
+     - 0.50
+     - 40.1 %
      - 1.1e-2
-     - 0.891
+     - 0.892
    * - 80
-     - 15.9
-     - 47.9
-     - -71.0
-     - -69.6
-     - 0.73
-     - 45.0 %
+     - 19.5
+     - 51.4
+     - -70.6
+     - -69.5
+     - 0.76
+     - 47.0 %
      - 1.4e-2
      - 0.886
    * - 85
-     - 8.95
-     - 46.1
-     - -72.9
-     - -73.8
-     - 1.08
-     - 49.4 %
-     - 1.8e-2
+     - 11.0
+     - 49.5
+     - -69.7
+     - -73.3
+     - 1.17
+     - 51.5 %
+     - 1.5e-2
      - 0.882
    * - 90
-     - 5.03
-     - 45.2
-     - -71.7
-     - -77.3
-     - 1.44
-     - 51.6 %
-     - 1.7e-2
+     - 6.17
+     - 48.5
+     - -71.0
+     - -76.1
+     - 1.60
+     - 53.8 %
+     - 1.6e-2
      - 0.880
    * - 100
-     - 1.59
-     - 44.2
-     - -71.7
-     - -80.7
-     - 1.99
-     - 53.6 %
-     - 1.8e-2
-     - 0.879
+     - 1.95
+     - 47.6
+     - -70.2
+     - -78.2
+     - 2.34
+     - 55.6 %
+     - 1.6e-2
+     - 0.878
 
-At 40 pF (clamp +-0.271 V) the worst run spends more periods on the clamp than at 50 pF at every gain
-(20.8 % against 12.2 % at 70 dB, 57.4 % against 53.6 % at 100 dB), with similar noise and residual.
+At 40 pF (clamp +-0.273 V) the worst run spends more periods on the clamp than at 50 pF at every gain
+(18.7 % against 13.1 % at 70 dB, 58.8 % against 55.6 % at 100 dB), with similar noise and residual.
 
-.. list-table:: SG13G2, 59 pF (clamp +-0.177 V)
+.. list-table:: SG13G2, 59 pF (clamp +-0.257 V)
    :header-rows: 1
 
    * - Gain (dB)
@@ -566,83 +690,84 @@ At 40 pF (clamp +-0.271 V) the worst run spends more periods on the clamp than a
      - Residual, worst seed
      - Bitstream gain
    * - 70
-     - 68.2
-     - 68.5
+     - 46.2
+     - 57.5
      - -71.9
-     - -65.4
-     - 0.24
-     - 38.5 %
-     - 8.7e-3
-     - 0.903
+     - -63.5
+     - 0.25
+     - 24.2 %
+     - 8.6e-3
+     - 0.899
    * - 73
-     - 48.3
-     - 64.5
-     - -71.4
-     - -67.8
-     - 0.35
-     - 47.3 %
-     - 1.0e-2
-     - 0.897
+     - 32.7
+     - 53.4
+     - -71.7
+     - -65.2
+     - 0.36
+     - 35.8 %
+     - 1.1e-2
+     - 0.894
    * - 78
-     - 27.2
-     - 60.6
-     - -71.2
-     - -72.1
-     - 0.62
-     - 54.9 %
-     - 1.2e-2
-     - 0.889
+     - 18.4
+     - 49.6
+     - -72.3
+     - -69.4
+     - 0.60
+     - 45.6 %
+     - 1.4e-2
+     - 0.887
    * - 85
-     - 12.1
-     - 58.1
-     - -71.5
-     - -77.3
-     - 1.21
-     - 59.5 %
-     - 1.3e-2
-     - 0.883
-   * - 90
-     - 6.82
-     - 57.2
-     - -71.9
-     - -79.7
-     - 1.69
-     - 61.0 %
-     - 1.2e-2
-     - 0.882
-   * - 100
-     - 2.16
-     - 56.5
-     - -71.2
-     - -81.4
-     - 2.53
-     - 62.2 %
-     - 1.2e-2
+     - 8.22
+     - 47.4
+     - -70.9
+     - -75.2
+     - 1.04
+     - 51.7 %
+     - 1.6e-2
      - 0.881
+   * - 90
+     - 4.62
+     - 46.8
+     - -72.8
+     - -78.4
+     - 1.37
+     - 53.4 %
+     - 1.7e-2
+     - 0.879
+   * - 100
+     - 1.46
+     - 45.9
+     - -72.2
+     - -81.1
+     - 1.85
+     - 55.0 %
+     - 1.8e-2
+     - 0.878
 
-At six units (50.6 pF, clamp +-0.136 V) the worst run spends more periods on the clamp than at seven at
-every gain (46.4 % against 38.5 % at 70 dB, 65.5 % against 62.2 % at 100 dB), and the noise is the same.
-The residual is lower at six units from 85 dB up (7.7e-3 to 9.5e-3 against 1.2e-2 to 1.3e-2).
+At six units (50.6 pF, clamp +-0.229 V) the worst run spends more periods on the clamp than at seven at
+every gain (28.9 % against 24.2 % at 70 dB, 57.7 % against 55.0 % at 100 dB), and the noise is about the
+same. The residual is lower at six units from 85 dB up (1.5e-2 to 1.6e-2 against 1.6e-2 to 1.8e-2).
 
-No point on either kit meets the criteria. The simulated in-band noise stays between -71 and -73 dB at
-every capacitance and gain, 9 to 11 dB over the thermopile and amplifier floor of about -82 dB, so the
-loop is limited by quantization noise and the clamp, not by the thermopile. At 70 to 73 dB the
-integrator's pole lies within a factor of two of the tone and shapes the quantization noise little. At
-the chosen capacitances from 76 dB up, the loop demands 0.5 to 2.5 V without the clamp, and its worst run
-spends 38 to 62 % of the periods on it. The quasi-linear figure, which knows no clamp, is 2 to 9 dB
-pessimistic at 70 and 73 dB and 9 to 10 dB optimistic at 100 dB. The residual after the fit is 7.7e-3 of
-full scale at the least and 1.8e-2 at the most, about 6 to 7 bits, against the 14 bits of the thesis and
-the 1e-3 criterion.
+No point on either kit meets the criteria. The simulated in-band noise stays between -69.6 and -71.0 dB
+on SKY130 and between -70.6 and -72.8 dB on SG13G2 at every capacitance and gain, 8 to 11 dB over the
+thermopile and amplifier floor (-78.6 to -79.2 dB on SKY130, where the amplifier's 64 nV/rtHz weighs
+most, and -81.6 to -82.3 dB on SG13G2), so the loop is limited by quantization noise and the clamp, not
+by the thermopile or the amplifier. At 70 and 73 dB the integrator's pole lies within a factor of two of
+the tone and shapes the quantization noise little, and even at 70 dB the worst run spends 13 % (SKY130)
+and 24 % (SG13G2) of its periods on the clamp. From 76 dB up the loop demands 0.5 to 2.3 V without the
+clamp at the chosen capacitances, and its worst run spends 40 to 56 % of the periods on it. The
+quasi-linear figure, which knows no clamp, is 7 to 8 dB pessimistic at 70 dB and 8 to 9 dB optimistic at
+100 dB. The residual after the fit is 7.2e-3 of full scale at the least (SKY130, 40 pF, 70 dB) and
+1.8e-2 at the most, about 6 to 7 bits, against the 14 bits of the thesis and the 1e-3 criterion.
 
 The choice is therefore made as the loop file states for this case. C_int is the largest capacitance that
 fits, 50 pF on SKY130 and 59 pF on SG13G2, because less capacitance puts the loop on the clamp more often
 at every gain, although six units leave a smaller residual on SG13G2 at high gain. The gain target is the
 lowest studied gain with 3 dB over the 70 dB row, 73 dB on both kits, because every figure of the loop
-worsens or stays as the gain rises. The gain is a floor for the sizer, which is expected to reach well
-above 80 dB at the typical corner, so the loop at that corner will look like the 85 to 100 dB rows
-whatever the target is. The integrator's pole then lies at 36 Hz (SKY130) and 48 Hz (SG13G2), near the
-tone and far above the thesis's 1 Hz (section 5.1.4), so the tone follows the integrator's gain and
-cannot serve as a temperature readout as in thesis section 3.4.5.
+worsens or stays as the gain rises. Both agree with what the integrator files hold. The gain is a floor
+for the sizer, and the built SKY130 block reached 99.05 dB at its lowest corner, so its loop looks like
+the 100 dB row whatever the target is. Its pole then lies at 2.2 Hz, still above the thesis's 1 Hz
+(section 5.1.4).
 
 The chosen point was run again on the other ladders and without the chopper ripple.
 
@@ -657,56 +782,60 @@ The chosen point was run again on the other ladders and without the chopper ripp
      - SG13G2 on the clamp, worst run
      - SG13G2 residual
    * - junction at 1.0 mm
-     - -72.5
-     - 29.3 %
-     - 9.4e-3
-     - -71.4
-     - 47.3 %
-     - 1.0e-2
-   * - junction at 0.75 mm
-     - -73.6
-     - 20.6 %
-     - 4.7e-3
-     - -73.1
-     - 42.0 %
-     - 6.6e-3
-   * - junction at 1.25 mm
-     - -71.0
-     - 28.3 %
-     - 1.2e-2
      - -70.3
-     - 46.3 %
+     - 30.9 %
+     - 8.7e-3
+     - -71.7
+     - 35.8 %
+     - 1.1e-2
+   * - junction at 0.75 mm
+     - -71.4
+     - 22.3 %
+     - 4.8e-3
+     - -73.0
+     - 29.1 %
+     - 5.9e-3
+   * - junction at 1.25 mm
+     - -69.4
+     - 29.8 %
+     - 1.1e-2
+     - -71.1
+     - 34.7 %
      - 1.3e-2
    * - junction at 1.0 mm, with the package
-     - -72.3
-     - 25.6 %
-     - 9.4e-3
-     - -71.5
-     - 44.7 %
+     - -70.4
+     - 27.4 %
+     - 8.7e-3
+     - -71.6
+     - 32.6 %
      - 1.1e-2
    * - no raw offset, clamp at the whole swing
-     - -72.6
-     - 4.0 %
-     - 7.7e-3
-     - -71.6
-     - 15.6 %
-     - 7.8e-3
+     - -71.2
+     - 14.4 %
+     - 7.6e-3
+     - -72.4
+     - 16.1 %
+     - 8.3e-3
 
-The conclusion holds on every ladder. The chopper ripple of the budget's 3 mV raw offset is what puts the
-SKY130 loop on the clamp at 73 dB: without it the worst run touches the clamp in 4 % of the periods. On
-SG13G2 the ripple takes 0.50 of the 0.85 Vpp, and the loop clips also without it. With the clamp at the
-whole swing the residual still stays near 8e-3 of full scale and the noise near -72 dB, so a smaller raw
-offset alone does not bring the loop within the criteria.
+The conclusion holds on every ladder. Without the chopper ripple the clamp widens to the whole swing
+(+-0.434 V on SKY130, +-0.425 V on SG13G2), and the worst run still spends 14 and 16 % of its periods on
+it at 73 dB, with the residual near 8e-3 of full scale and the noise near -72 dB. A smaller raw offset
+alone therefore does not bring the loop within the criteria.
 
 This is the conflict between noise, area and the loop's linear range that design review R4 expected,
-stated with the model's numbers. Noise fixes gm at 50 and 80 uS, the area caps C_int at 50 and 59 pF, and
-gm/C_int is then 5 and 6.5 times the thesis's 25 uS over 120 pF.
+stated with the model's numbers. At its fastest crossing the built SKY130 block integrates at
+1.23e6 rad/s and the SG13G2 budget at 9.19e5 rad/s, 5.9 and 4.4 times the 2.08e5 rad/s of the thesis's
+25 uS into 120 pF.
 
 Not done
 --------
 
-* Every integrator figure is the plan's budget. None is measured, and ``alosizer:loop_model:noise`` stays
-  on the pending list until ``source`` names a signoff run of the integrator.
+* Both transconductances and the raw offset of the SKY130 block are the sizer's predictions. Only the
+  typical corner's rate is measured (the open-loop ramp of the offset study), and the fastest crossing
+  (ss, -40 C, MIM low) is not a corner that CI runs.
+* The SG13G2 figures are the plan's budget, and the SG13G2 block is not built.
+* The attenuation of the integrating current is taken from the integrator file (1 on both kits) and is
+  not swept by the study.
 * The thermal ladder is one-dimensional, its heater-to-junction distance and the glue are assumed, and
   its DC transfer is half of what the thesis implies. It was not compared with the thesis's measured
   compact model (Figure 3-7), whose elements the thesis does not give.
@@ -715,5 +844,3 @@ Not done
 * The preamplifier is ideal and does not saturate, and the quantizer has no offset or hysteresis.
 * The residual flicker corner of 0.1 Hz is assumed, and flicker below 0.25 Hz is not counted in any
   in-band figure.
-* The study runs the budget's swing at the low supply at every gain, while a real integrator has its
-  smallest swing and its lowest gain at particular corners, which need not coincide.

@@ -268,7 +268,21 @@ capacitance and 2.38 uV per mV from the node resistance (9.66 MOhm). Its capacit
 chopper toggles: the nodes that step by v_d are the folding nodes on the chopper's other side. The
 simulated 1.08 uV per mV also lies under the resistance part alone, which suggests that the factor 2 of
 ``2 v_d / R_node`` counts the step twice. Both equations are the sizer's (``alosizer.equations``); the R2
-test below holds the sizer to the simulation and fails. The switch terms, which the sizer takes from
+test below held the sizer to the simulation and failed.
+
+The equation is now mended. Each chopper edge steps both folding nodes by v_d, and both steps draw their
+charge from the same output, so two edges a chopper period give 2 f_ch (C_p1 + C_p2) v_d of differential
+current; the folding node at the higher cascode source conducts v_d / R_node more into its stack, once.
+Referred through gm_in, the transconductance of one input device, the term is
+(2 f_ch (C_p1 + C_p2) v_d + v_d / R_node) / gm_in, half of the thesis's form, and C_p is the folding
+node's capacitance (the drains of the input device and the sink cascode on the nmos side, of the load
+cascode on the pmos side), not the cascode's own. On the design as rebuilt with it (below) the sizer
+predicts 1.41 uV per mV on MCN (1.30 from the 8.82 MOhm node, 0.10 from 0.55 pF a node) and 0.12 uV per mV
+on MDN; the R2 test reads 1.07 uV on MCN (pytest of 2026-12-23), within its 25 %. The pmos figure of
+the table above, 0.086 uV per mV, is of the earlier design. With the mended term both cascode pairs meet
+their 1.5 uV share at 3 sigma at the size that their gm/ID gives (0.42 and 0.31 uV sigma predicted), so
+the sizer no longer grows them: the nmos cascodes are 15 fingers of 10 um by 2 um a side (62 before the
+repair, 70 with the logarithmic lookup alone) and the pmos cascodes 2 fingers of 10 um by 0.5 um (3). The switch terms, which the sizer takes from
 the channel charge alone, are two to five times larger in simulation, because a threshold shift also
 moves the switch's on-resistance and so the cascode term; they stay under 0.02 uV.
 
@@ -286,6 +300,12 @@ by ``clk`` and its one-inverter complement) and the bench's earlier form.
      - Mean (uV)
      - Sigma (uV)
      - abs(mean) + 3 sigma (uV)
+   * - ``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`` (2026-12-23), the
+       schematic netlist with ``mult=`` beside every ``m=`` and the cascodes sized by the mended equation
+     - 40
+     - -0.033
+     - 0.354
+     - 1.10
    * - ``signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`` (2026-12-22)
      - 40
      - -0.070
@@ -341,7 +361,7 @@ apart from them, which is what the shorted wire resistors change. No divider fai
 samples, so the row passes or fails on whether the 40 seeds hold a sample like schematic sample 11. With the present divider, which gives its master and slave latches non-overlapping phases of their
 own, every one of the 40 schematic samples chops, sample 11 among them (0.022 uV).
 
-The schematic netlist is written by xschem's LVS format, with ``m=`` and no ``mult=``. The kit's
+The schematic netlist was written by xschem's LVS format, with ``m=`` and no ``mult=``. The kit's
 mismatch is ``AGAUSS / sqrt(l w mult)`` with ``mult`` 1 by default, so every device drawn as ``m=``
 fingers gets one draw of the mismatch of a single finger: a pair of ``m = 16`` nfets showed 6.6 mV of
 VGS sigma against 5.8 mV for ``m = 1`` (60 pairs each, seed 3), where 1.5 mV was due. On the schematic
@@ -350,12 +370,20 @@ the sigma of 1.19 uV against 0.19 uV. The extracted netlist holds one device per
 mismatch is that of the ``mult=`` run. With ``mult=`` the 39 good samples scatter as the root sum of
 the isolated terms predicts (0.193 uV against 0.241 uV).
 
+The netlister now repeats every ``m=N`` of a kit MOS as ``mult=N`` (the kit file's
+``mismatch_multiplier``; netgen drops ``mult``, so LVS is unchanged), and the schematic's mismatch is that
+of the drawn fingers. On the rebuilt design the schematic's row reads 1.10 uV, sigma 0.354 uV (first row
+of the table). Every schematic figure of this study from before 2026-12-23, the isolated terms and the
+rows below the first, was made without ``mult=``; the isolated terms were not run again. The mismatch
+coefficients of ``make characterise`` come from pairs of single-finger devices, which the repair does not
+touch.
+
 Tests of the bench
 ------------------
 
-The figures in the table are of the bench's earlier form and the first divider. With the present
-form and divider every test but R2 passes (pytest of 2026-12-22), and R2 reads 1.067 uV against the
-sizer's 3.284 uV, a listed miss (``tests/misses.toml``).
+The figures in the table are of the bench's earlier form and the first divider, except R2's. With the
+present form and divider, the rebuilt design and the kit's own simulator mode every test passes (pytest of
+2026-12-23); R2, a listed miss until the equation was mended, reads 1.07 uV against the sizer's 1.41 uV.
 
 ``tests/test_offset.py`` runs the bench on the behavioural stand-in and on the block's schematic netlist
 (``model_lines`` of the kit, mismatch seed 3 of that harness, which draws another sample than signoff's
@@ -381,9 +409,9 @@ seed 3).
      - under 1 uV
      - passes
    * - R2: 1 mV on the gate of the nmos cascode MCN
-     - moves the reading by 1.066 uV; the sizer predicts 3.284 uV
+     - moves the reading by 1.073 uV; the sizer predicts 1.407 uV (2026-12-23, rebuilt design)
      - the prediction within 25 %
-     - fails
+     - passes
    * - swapped output phases, no mismatch
      - 1000 uV (either sign)
      - 1000 uV
@@ -489,9 +517,7 @@ dummies, 32 MIM units) against the schematic's fingers drawn as ``m=``.
 Open points
 -----------
 
-- The project's own ngspice harness (``alosizer.spice.run``: the tables, ``alosizer predict`` and the
-  tests) runs without the kit's ``ngbehavior=hsa`` that signoff sets; one mismatch seed reads up to
-  4 uV apart in the two modes. The tables were not swept again in that mode.
-- The sizer's cascode term overstates the simulated one about three times (R2, a listed miss), so the
-  nmos cascodes (62 fingers of 10 um by 2 um a side) are larger than the offset row needs.
-- The isolated terms above were run with the bench's earlier form and the first divider.
+- The isolated terms above were run with the bench's earlier form, the first divider, the schematic
+  without ``mult=`` and the project's harness without the kit's mode; they were not run again.
+- The extracted rows, the release run's faults and the run times below are of the design before the
+  repairs of 2026-12-23 (nmos cascodes of 62 fingers, pmos cascodes of 3), until the next signoff run.

@@ -43,7 +43,9 @@ def pytest_collection_modifyitems(config, items):
     misses = _misses()
     collected = {item.nodeid for item in items}
     files = {item.nodeid.split("::")[0] for item in items}
-    stale = [test for test in misses if test.split("::")[0] in files and test not in collected]
+    # a run that picks single tests of a file (by node id or -k) collects only those
+    picked = any("::" in argument for argument in config.args) or config.option.keyword
+    stale = [] if picked else [test for test in misses if test.split("::")[0] in files and test not in collected]
     if stale:
         raise pytest.UsageError(f"{MISSES}: listed misses that no test has: {', '.join(stale)}")
     for item in items:

@@ -81,12 +81,12 @@ def test_output_chopper_offset_at_thesis_numbers():
 
 
 def test_cascode_mismatch_offset():
-    # same thesis, section 5.2.3, equation 5-27, gm = 25 uS and f_CH = 8192 Hz
-    # (Table 5-3), with assumed C_p1 = C_p2 = 0.25 pF, v_d = 1 mV, R_node = 100 MOhm
-    # 4 * 8192 * 0.5e-12 * 1e-3 = 16.384 pA, 2 * 1e-3 / 1e8 = 20 pA,
-    # 36.384 pA / 25 uS = 1.4554 uV
+    # the mechanism of the same thesis, section 5.2.3, equation 5-27, with f_CH = 8192 Hz (Table 5-3),
+    # gm = 25 uS of one input device, and assumed C_p1 = C_p2 = 0.25 pF, v_d = 1 mV, R_node = 100 MOhm:
+    # two edges a period step both nodes, 2 * 8192 * 0.5e-12 * 1e-3 = 8.192 pA, and the static part
+    # is 1e-3 / 1e8 = 10 pA, so 18.192 pA / 25 uS = 0.72768 uV, half of the thesis's form
     offset = eq.cascode_mismatch_offset(8192.0, 0.25e-12, 0.25e-12, 1e-3, 100e6, 25e-6)
-    assert offset == close(1.4554e-6)
+    assert offset == close(0.72768e-6)
 
 
 def test_node_resistance_and_mismatch_voltage():

@@ -13,6 +13,7 @@ from alosizer.kit import KitError, load_kit
 from alosizer.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+BUILD = Path(__file__).resolve().parents[1] / "build"
 
 
 def table_arrays(table):
@@ -476,3 +477,27 @@ def test_corners_of_another_simulation_are_not_shared(tmp_path, change):
     other = slow if change == "process" else dict(fast_high, temp=27)
     with pytest.raises(SimulationError, match="is not the simulation of ff_50_1v62"):
         characterise_corner(kit, fast_low, tmp_path, [1.0], [other])
+
+
+# lookups between the nodes, against direct operating points (tests/cases/make_offnode_points.py)
+
+OFFNODE_TOLERANCE = 0.05
+
+
+def offnode_points():
+    return json.loads((CASES / "offnode_points.json").read_text())["points"]
+
+
+@pytest.mark.parametrize("point", offnode_points(), ids=lambda point: f"{point['kit']}-{point['corner']}-{point['kind']}")
+def test_lookup_between_nodes_in_weak_inversion(point):
+    kit = load_kit(point["kit"])
+    table = Table(BUILD / kit.name / "lut" / f"{point['corner']}.npz", kit)
+    at = (point["kind"], point["l"], point["vgs"], point["vds"], point["vsb"])
+    for axis, value, nodes in (("L", point["l"], table.lengths), ("VGS", point["vgs"], table.vgs),
+                               ("VSB", point["vsb"], table.vsb)):
+        assert np.min(np.abs(nodes - value)) > 1e-3, (axis, value)
+    assert point["gm_id"] > 20, "not in weak inversion"
+    id_w = table.value(point["kind"], "id_w", *at[1:])
+    gm_w = table.value(point["kind"], "gm_id", *at[1:]) * id_w
+    assert id_w == pytest.approx(point["id_w"], rel=OFFNODE_TOLERANCE), (id_w, point)
+    assert gm_w == pytest.approx(point["gm_w"], rel=OFFNODE_TOLERANCE), (gm_w, point)

@@ -1,5 +1,11 @@
 import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
 from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -24,6 +30,12 @@ K_TYPICAL = 0.0036
 
 SHORT = loop.Counts(seeds=tuple(range(1, 9)), inputs=(-0.8, -0.4, 0.0, 0.4, 0.8), periods=2**15, segment=2**15)
 
+# the offset study's open-loop ramp at the typical corner: 100 uV in, 84.6 V/s out
+MEASURED_RATE = 8.46e5
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = Path(__file__).parent / "faults"
+
 
 def band():
     return np.linspace(0.25, 1.0, 400)
@@ -31,6 +43,13 @@ def band():
 
 def integrator_text(kit_name):
     return (loop.DESIGNS / f"integrator_{kit_name}.toml").read_text()
+
+
+def hand_rate(kit_name):
+    """gm_in / (2 N (C_int + C_grounded / 2)) at the fastest crossing, from the file's own entries."""
+    data = tomllib.loads(integrator_text(kit_name))
+    capacitance = (data["c_int_pf"] + data["c_grounded_pf"] / 2) * 1e-12 * data["mim_low_ratio"]
+    return data["fastest_gm_in_us"] * 1e-6 / (2 * data["attenuation"] * capacitance)
 
 
 def welch_density(samples, low, high):
@@ -48,7 +67,7 @@ def test_quantization_noise_density():
 
 def test_k_is_read_from_the_quantizer_input():
     # K = E|y| / E[y^2] with y the preamplifier's output, 1000 times the integrator's
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0)
+    integrator = loop.Integrator(rate=1e6, gain_db=80.0)
     series = np.zeros((loop.SETTLE + loop.RECORD, 1))
     trace = loop.simulate(loop.thermal_ladder(), integrator, series, [0.0])
     quantizer = 1000 * trace.output
@@ -62,7 +81,7 @@ def test_oxide_time_constant_by_hand():
 
 def test_loop_crossing_of_a_near_ideal_integrator_is_the_ladders_minus_90_point():
     ladder = loop.thermal_ladder()
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=140.0)
+    integrator = loop.Integrator(rate=1e6, gain_db=140.0)
     minus_90 = loop.phase_crossing(lambda frequencies: loop.thermal_response(ladder, frequencies), -90)
     assert loop.loop_crossing(ladder, integrator) == pytest.approx(minus_90, rel=0.01)
 
@@ -90,7 +109,7 @@ def test_thermopile_densities_by_hand():
 @pytest.mark.parametrize("corner", [0.0, 1.0])
 def test_amplifier_in_band_by_hand(corner):
     # the mean of 1 + corner / f over 0.25 to 1 Hz is 1 + corner ln(4) / 0.75
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0, white=32e-9, flicker_corner=corner)
+    integrator = loop.Integrator(rate=1e6, gain_db=80.0, white=32e-9, flicker_corner=corner)
     terms = loop.in_band(loop.thermal_ladder(), integrator, K_TYPICAL, KTR, band())
     hand = 32e-9 * math.sqrt(1 + corner * math.log(4) / 0.75) / VOLTS_PER_FULL_SCALE
     assert terms["amplifier"] == pytest.approx(hand, rel=0.10)
@@ -136,10 +155,10 @@ def test_ladder_phase_against_product_of_sections():
 
 
 def test_integrator_pole_and_step_by_hand():
-    # pole gm / (2 pi A C) = 50 uS / (2 pi 1e4 50 pF) = 15.92 Hz; over one period the state decays by
+    # pole rate / (2 pi A) = 1e6 / (2 pi 1e4) = 15.92 Hz; over one period the state decays by
     # exp(-2 pi f_p / f_s) and a held input v adds v A (1 - that)
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0)
-    pole = 50e-6 / (2 * math.pi * 1e4 * 50e-12)
+    integrator = loop.Integrator(rate=1e6, gain_db=80.0)
+    pole = 1e6 / (2 * math.pi * 1e4)
     assert integrator.pole == pytest.approx(pole, rel=1e-9)
     far = loop.Ladder(conductance=np.array([[1.0]]), capacitance=np.array([1.0]), pick=np.array([0.0]),
                       junction="none")
@@ -150,18 +169,87 @@ def test_integrator_pole_and_step_by_hand():
 
 
 def test_ripple_and_clamp_by_hand():
-    # 50 uS x 3 mV / 50 pF for one 122 us half period of the 4096 Hz chopper is 0.366 Vpp
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0, swing=1.0, raw_offset=3e-3)
-    assert integrator.ripple == pytest.approx(0.36621, rel=1e-4)
-    assert integrator.clamp == pytest.approx((1.0 - 0.36621) / 2, rel=1e-4)
+    # gm_in 50 uS puts 25 uS into 50 pF, 5e5 rad/s; times 3 mV for one 122 us half period of the
+    # 4096 Hz chopper that is 0.1831 Vpp
+    rate = loop.integrating_rate(50e-6, 50e-12)
+    integrator = loop.Integrator(rate=rate, gain_db=80.0, swing=1.0, raw_offset=3e-3)
+    assert integrator.ripple == pytest.approx(0.18311, rel=1e-4)
+    assert integrator.clamp == pytest.approx((1.0 - 0.18311) / 2, rel=1e-4)
 
 
 def test_ripple_past_the_swing_is_refused():
-    just_inside = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0, swing=1.0, raw_offset=8.19e-3)
+    just_inside = loop.Integrator(rate=1e6, gain_db=80.0, swing=1.0, raw_offset=8.19e-3)
     assert just_inside.clamp > 0
     past = replace(just_inside, raw_offset=8.20e-3)
     with pytest.raises(loop.LoopError, match="takes the whole 1 Vpp swing"):
         past.clamp
+
+
+# integrating rate
+
+def test_integrating_rate_by_hand():
+    # 87.1 uS over 2 (50 pF + 2 pF / 2) is 8.539e5 rad/s, and an attenuation of 4 leaves a quarter
+    assert loop.integrating_rate(87.1e-6, 50e-12, 1, 2e-12) == pytest.approx(8.539e5, rel=1e-4)
+    assert loop.integrating_rate(87.1e-6, 50e-12, 4, 2e-12) == pytest.approx(8.539e5 / 4, rel=1e-4)
+
+
+def test_model_rate_holds_the_measured_ramp():
+    integrator, _ = loop.load_integrator("sky130")
+    assert integrator.block.typical_rate == pytest.approx(MEASURED_RATE, rel=0.03)
+
+
+def test_rate_test_fails_on_a_model_without_the_half(tmp_path):
+    # the test above runs on a copy of the package, first as it is and then with the planted patch;
+    # the copy's folder is the working directory, so that it is imported before the installed one
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "alosizer", copy / "alosizer", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "designs", copy / "designs")
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    where = subprocess.run([sys.executable, "-c", "import alosizer.loop; print(alosizer.loop.__file__)"],
+                           cwd=copy, env=environment, capture_output=True, text=True)
+    assert Path(where.stdout.strip()) == copy / "alosizer" / "loop.py", where.stdout + where.stderr
+
+    def rate_test():
+        return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                               f"{Path(__file__)}::test_model_rate_holds_the_measured_ramp"],
+                              cwd=copy, env=environment, capture_output=True, text=True)
+
+    clean = rate_test()
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    fault = FAULTS / "loop_rate_without_half.patch"
+    patched = subprocess.run(["patch", "-p1", "--batch", "-d", str(copy), "-i", str(fault)],
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    faulty = rate_test()
+    assert faulty.returncode == 1 and "1 failed" in faulty.stdout, faulty.stdout + faulty.stderr
+    assert "1707843" in faulty.stdout, faulty.stdout
+
+
+def test_runs_take_the_rate_at_the_fastest_crossing():
+    # 110.1 uS over 2 x 51 pF x 0.88 is 1.2266e6 rad/s, 1.44 times the typical corner's
+    integrator, _ = loop.load_integrator("sky130")
+    assert integrator.rate == pytest.approx(1.2266e6, rel=1e-4)
+    assert integrator.ripple == pytest.approx(1.2266e6 * 1.73e-3 / 8192, rel=1e-4)
+    for kit_name in KITS:
+        integrator, _ = loop.load_integrator(kit_name)
+        assert integrator.rate == pytest.approx(hand_rate(kit_name), rel=1e-9)
+        assert integrator.rate > integrator.block.typical_rate
+
+
+def test_rate_at_another_capacitance():
+    integrator, _ = loop.load_integrator("sky130")
+    smaller = integrator.at_capacitance(40e-12)
+    assert smaller.rate == pytest.approx(integrator.rate * 51 / 41, rel=1e-9)
+    assert "C_int 40 pF" in smaller.basis
+    with pytest.raises(loop.LoopError, match="no block figures"):
+        loop.THESIS_INTEGRATOR.at_capacitance(40e-12)
+
+
+def test_sky130_report_names_the_built_rate():
+    integrator, _ = loop.load_integrator("sky130")
+    text = "\n".join(loop.rate_lines(integrator))
+    assert "1.227e+06 rad/s at the fastest crossing (gm_in 110.1 uS, C_int 50 pF" in text
+    assert "8.539e+05 rad/s at the typical corner (gm_in 87.1 uS" in text
 
 
 # noise sequences
@@ -190,7 +278,7 @@ def test_series_noise_density_in_each_setting(kit_name):
 
 
 def test_series_carries_the_residual_offset():
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0, offset=5e-6)
+    integrator = loop.Integrator(rate=1e6, gain_db=80.0, offset=5e-6)
     assert np.all(loop.series_noise(1, 100, 0.0, integrator) == 5e-6)
     assert np.all(loop.series_noise(1, 100, 0.0, None) == 0.0)
 
@@ -198,7 +286,7 @@ def test_series_carries_the_residual_offset():
 # loop behaviour
 
 def test_clamp_bounds_the_integrator():
-    integrator = loop.Integrator(gm=50e-6, c_int=50e-12, gain_db=80.0)
+    integrator = loop.Integrator(rate=1e6, gain_db=80.0)
     series = np.zeros((loop.SETTLE + 2**13, 1))
     inputs = [0.0, 0.6]
     free = loop.simulate(loop.thermal_ladder(), integrator, series, inputs)
@@ -233,8 +321,9 @@ def test_noiseless_hand_peak_of_design_review_r4():
     series = np.zeros((loop.SETTLE + 2**15, 1))
     trace = loop.simulate(loop.thermal_ladder(), integrator, series, [0.0])
     tone = loop.peak_tone(trace.bits[:, 0], 2**15)
-    plain = loop.tone_amplitude(trace.junction) * 12e-3 * 50e-6 / (2 * math.pi * tone * integrator.c_int)
-    hand = plain / math.hypot(1, integrator.pole / tone)
+    plain = loop.tone_amplitude(trace.junction) * 12e-3 * hand_rate("sky130") / (2 * math.pi * tone)
+    pole = hand_rate("sky130") / (2 * math.pi * 10 ** (integrator.gain_db / 20))
+    hand = plain / math.hypot(1, pole / tone)
     assert trace.peak[0] == pytest.approx(hand, rel=0.10)
 
 
@@ -245,6 +334,21 @@ def test_verdict_flips_when_the_amplifier_density_rises_100_times(kit_name):
     terms = loop.in_band(ladder, integrator, K_TYPICAL, KTR, band())
     assert loop.stays_below(terms["amplifier"], terms["quantization"])
     louder = replace(integrator, white=integrator.white * 10)
+    terms = loop.in_band(ladder, louder, K_TYPICAL, KTR, band())
+    assert not loop.stays_below(terms["amplifier"], terms["quantization"])
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_verdict_flips_from_under_the_crossing_when_the_density_rises_100_times(kit_name):
+    # the amplifier's term grows as its white noise, so it meets the quantization term at the file's
+    # white noise times quantization over amplifier; both kits start 10 dB under that point
+    integrator, _ = loop.load_integrator(kit_name)
+    ladder = loop.thermal_ladder()
+    terms = loop.in_band(ladder, integrator, K_TYPICAL, KTR, band())
+    quiet = replace(integrator, white=integrator.white * terms["quantization"] / terms["amplifier"] / math.sqrt(10))
+    terms = loop.in_band(ladder, quiet, K_TYPICAL, KTR, band())
+    assert loop.stays_below(terms["amplifier"], terms["quantization"])
+    louder = replace(quiet, white=quiet.white * 10)
     terms = loop.in_band(ladder, louder, K_TYPICAL, KTR, band())
     assert not loop.stays_below(terms["amplifier"], terms["quantization"])
 
@@ -338,12 +442,27 @@ def test_garbled_integrator_file(tmp_path):
     ("swing_vpp", "true", "entry 'swing_vpp' must be a number"),
     ("raw_offset_mv", "-1.0", "entry 'raw_offset_mv' must be positive"),
     ("source", '""', "entry 'source' must name the run"),
+    ("gm_in_us", '"87.1 uS"', "entry 'gm_in_us' must be a number"),
+    ("c_grounded_pf", "-2.0", "entry 'c_grounded_pf' must be positive"),
+    ("attenuation", "0", "entry 'attenuation' must be positive"),
+    ("attenuation", "1.5", "entry 'attenuation' must be a whole number"),
+    ("mim_low_ratio", "1.01", "entry 'mim_low_ratio' must be at most 1"),
+    ("fastest_gm_in_us", "76.6", "the fastest crossing integrates at .* slower than the typical corner"),
 ])
 def test_bad_integrator_entry(tmp_path, key, value, message):
     lines = [line for line in integrator_text("sky130").splitlines() if not line.startswith(f"{key} =")]
     (tmp_path / "integrator_sky130.toml").write_text("\n".join(lines + [f"{key} = {value}"]) + "\n")
     with pytest.raises(loop.LoopError, match=message):
         loop.load_integrator("sky130", tmp_path)
+
+
+@pytest.mark.parametrize("key, value", [("mim_low_ratio", "1.0"), ("fastest_gm_in_us", "76.7"),
+                                        ("attenuation", "2"), ("c_grounded_pf", "0.0")])
+def test_integrator_entry_just_inside(tmp_path, key, value):
+    lines = [line for line in integrator_text("sky130").splitlines() if not line.startswith(f"{key} =")]
+    (tmp_path / "integrator_sky130.toml").write_text("\n".join(lines + [f"{key} = {value}"]) + "\n")
+    integrator, _ = loop.load_integrator("sky130", tmp_path)
+    assert integrator.rate >= integrator.block.typical_rate > 0
 
 
 @pytest.mark.parametrize("key", loop.INTEGRATOR_KEYS)
@@ -365,7 +484,7 @@ def test_integrator_whose_ripple_takes_the_swing(tmp_path):
 def test_integrator_file_feeds_the_sizer_keys(kit_name):
     integrator, target = loop.load_integrator(kit_name)
     assert integrator.source
-    assert integrator.c_int > 0 and target >= loop.spec_gain(kit_name)
+    assert integrator.block.c_int > 0 and target >= loop.spec_gain(kit_name)
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -378,6 +497,8 @@ def test_integrator_file_feeds_the_sizer_keys(kit_name):
     ("segment", "8192", "must resolve the band"),
     ("c_int_pf", "[50.0, -40.0]", "positive capacitances"),
     ("gain_db", '["80 dB"]', "not a float"),
+    ("amplifier_margin_db", '"3 dB"', "entry 'amplifier_margin_db' must be a number"),
+    ("amplifier_margin_db", "-1.0", "entry 'amplifier_margin_db' must be positive"),
 ])
 def test_bad_loop_file(tmp_path, key, value, message):
     text = (loop.DESIGNS / "loop_sky130.toml").read_text()
@@ -409,7 +530,47 @@ def fake(railed=0.0, residual=1e-4, noise_db=-80.0):
 
 
 STUDY = loop.Study(c_int_pf=(40.0, 50.0), gain_db=(70.0, 73.0, 80.0), counts=SHORT, fitting_pf=50.0,
-                   clamp_share=0.001, inl=1e-3, noise_margin_db=3.0, gain_margin_db=3.0)
+                   clamp_share=0.001, inl=1e-3, noise_margin_db=3.0, gain_margin_db=3.0, amplifier_margin_db=3.0)
+
+
+def design_run(railed=(0.0,), residual=(1e-4,), amplifier_db=-90.0, quantization_db=-80.0):
+    quasi = {"amplifier": 10 ** (amplifier_db / 20), "quantization": 10 ** (quantization_db / 20)}
+    return SimpleNamespace(name="design", counts=SHORT, railed=np.array(railed), inl=np.array(residual), quasi=quasi)
+
+
+def verdicts(run):
+    return [met for _, met, _ in loop.loop_rows(run, STUDY)]
+
+
+def test_loop_rows_just_past_each_limit():
+    assert verdicts(design_run(railed=(0.001, 0.0), residual=(1e-3,), amplifier_db=-83.01)) == [True, True, True]
+    assert verdicts(design_run(railed=(0.0011,))) == [False, True, True]
+    assert verdicts(design_run(residual=(1.01e-3,))) == [True, False, True]
+    assert verdicts(design_run(amplifier_db=-82.99)) == [True, True, False]
+
+
+def test_loop_rows_take_the_worst_in_either_order():
+    for railed, residual in (((0.2, 0.0005), (2e-3, 1e-4)), ((0.0005, 0.2), (1e-4, 2e-3))):
+        rows = loop.loop_rows(design_run(railed=railed, residual=residual, amplifier_db=-70.0), STUDY)
+        assert [key for key, _, _ in rows] == ["alosizer:loop_model:clamp", "alosizer:loop_model:residual",
+                                               "alosizer:loop_model:noise"]
+        assert [met for _, met, _ in rows] == [False, False, False]
+        assert "on the clamp 20.00% of periods" in rows[0][2]
+        assert "2.00e-03 of full scale" in rows[1][2]
+        assert "10.0 dB over it" in rows[2][2]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"quasi": {"quantization": 1e-4}}, "no amplifier and quantization terms"),
+    ({"quasi": {"quantization": 1e-4, "amplifier": math.nan}}, "not positive numbers"),
+    ({"railed": np.array([])}, "no clamp share or residual"),
+    ({"inl": np.array([math.nan])}, "no clamp share or residual"),
+])
+def test_loop_rows_refuse_missing_or_garbled_figures(change, message):
+    run = design_run()
+    vars(run).update(change)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.loop_rows(run, STUDY)
 
 
 def test_misses_just_past_each_criterion():
@@ -465,7 +626,9 @@ def test_report_prints_the_three_runs_and_writes_the_plots(tmp_path):
     study = replace(loop.load_study(kit.name), counts=SHORT)
     text = "\n".join(loop.report(kit, integrator, target, study, tmp_path))
     for figure in ("run reproduction", "run verdict", "run design", "run first-order", "-180 degrees",
-                   "0.75 mm", "1.25 mm", "package", "verdict: the amplifier", "without noise", "thesis:"):
+                   "0.75 mm", "1.25 mm", "package", "verdict: the amplifier", "without noise", "thesis:",
+                   "integrating rate", "alosizer:loop_model:clamp", "alosizer:loop_model:residual",
+                   "alosizer:loop_model:noise"):
         assert figure in text
     assert text.count("verdict: the amplifier") == 2
     for name in ("thermal_ladder", "output_spectrum", "integrator_output"):

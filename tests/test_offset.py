@@ -283,8 +283,7 @@ def test_r1_pmos_load_threshold_moves_the_reading_under_1_uv(block):
 def test_r2_nmos_cascode_gate_moves_the_reading_by_the_predicted_term(block, sized):
     _, figures, _, _ = sized
     typical = next(iter(figures.values()))
-    cascode = typical["devices"]["cascode_n"]
-    node = cascode["cgg"] / 2 + cascode["cdb"]
+    node = sizer.folding_capacitance(typical, "nmos")
     predicted = equations.cascode_mismatch_offset(sizer.CHOPPER_HZ, node, node, 1e-3, typical["r_node_n"],
                                                   typical["gm_in"])
     moved = abs(block["cascode"]["vos_uv"] - block["sample"]["vos_uv"]) * 1e-6

@@ -3,7 +3,7 @@ import pytest
 from alosizer.blocks.integrator import cells
 from alosizer.kit import load_kit
 from alosizer.netlist import Cell
-from alosizer.schematic import SchematicError, netlist_schematic, write_schematic
+from alosizer.schematic import SchematicError, netlist_schematic, with_mismatch_multiplier, write_schematic
 
 KIT = load_kit("sky130")
 CELLS = cells(KIT)
@@ -42,7 +42,11 @@ def test_netlist_of_example_cell(tmp_path, name):
         assert float(values["L"]) == pytest.approx(device.params["L"])
         count = device.params["MF"] if device.kind == "mim" else device.params["mult"]
         assert int(values["m"]) == count
-        assert "mult" not in values
+        # the kit's mismatch reads mult, which netgen drops
+        if device.kind == "mim":
+            assert "mult" not in values
+        else:
+            assert int(values["mult"]) == count
         if device.kind != "mim":
             assert values["nf"] == "1"
 
@@ -77,3 +81,38 @@ def test_missing_schematic_fails(tmp_path):
     with pytest.raises(SchematicError, match="absent.sch"):
         netlist_schematic(tmp_path / "absent.sch", KIT, tmp_path / "net")
 
+
+
+# the multiplier that the kit's mismatch reads
+
+NETLIST = """.subckt cell a b vss
+XMA a g vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 m=15
+XMB b g vss vdd sky130_fd_pr__pfet_01v8 L=4 W=10 nf=1 m=1
+XC1 a b sky130_fd_pr__cap_mim_m3_1 W=28 L=28 m=6
+.ends
+"""
+
+
+def test_each_kit_mos_gets_its_mismatch_multiplier():
+    text = with_mismatch_multiplier(NETLIST, load_kit("sky130"))
+    lines = text.splitlines()
+    assert lines[1].endswith("m=15 mult=15")
+    assert lines[2].endswith("m=1 mult=1")
+    assert lines[3] == "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=28 L=28 m=6"
+    assert text.endswith("\n")
+
+
+def test_a_multiplier_already_written_is_kept():
+    text = NETLIST.replace("m=15", "m=15 mult=15").replace("nf=1 m=1\n", "nf=1 m=1 mult=1\n")
+    assert with_mismatch_multiplier(text, load_kit("sky130")) == text
+
+
+def test_a_kit_without_the_entry_leaves_the_netlist():
+    assert with_mismatch_multiplier(NETLIST, load_kit("sg13g2")) == NETLIST
+
+
+@pytest.mark.parametrize("line", ["XMA a g vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1",
+                                  "XMA a g vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 m=2 m=3"])
+def test_a_mos_without_one_count_fails(line):
+    with pytest.raises(SchematicError, match="m= entries on a sky130_fd_pr__nfet_01v8"):
+        with_mismatch_multiplier(line + "\n", load_kit("sky130"))

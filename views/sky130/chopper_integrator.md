@@ -9,21 +9,21 @@ Folded cascode with a pmos input pair, input chopper, nmos and pmos output chopp
 |---|---|---|---|---|---|---|
 | switch_in | MI1, MI2, MI3, MI4 | 2 x 1 | 0.5 |  |  | a switch: on-resistance far below the 84 kOhm legs, small charge |
 | pair | MINA, MINB | 10 x 50 | 4 | 5.00 | 17.4 | on the pfet's shoulder gm/ID hardly moves between 1 and 15 nA/um, so the pair is set by current density at the dense end (gm/ID about 17), which keeps it near 1500 um2 a side; long for output resistance at the folding node (gm/ID 17.4 at the typical corner) |
-| tail | MT | 1 x 80 | 2 | 10.00 | 15.1 | a low saturation voltage, because the tail has the least headroom at the slow cold corner (VICM plus the pair's source-gate voltage) |
+| tail | MT | 1 x 80 | 2 | 10.00 | 15.0 | a low saturation voltage, because the tail has the least headroom at the slow cold corner (VICM plus the pair's source-gate voltage) |
 | sink | MSA, MSB | 1 x 15 | 8 | 7.50 | 9.7 | a low gm per ampere keeps the sink's noise current small next to the pair's; long for output resistance and matching; it is also the unit of every nmos mirror |
-| sink_cascode | MKA, MKB | 1 x 6 | 1 | 7.50 | 14.7 | its source sits at the sink's saturation voltage; moderate inversion keeps its own saturation voltage small for swing |
+| sink_cascode | MKA, MKB | 1 x 6 | 1 | 7.50 | 14.5 | its source sits at the sink's saturation voltage; moderate inversion keeps its own saturation voltage small for swing |
 | switch_n | MN1, MN2, MN3, MN4 | 2 x 1 | 0.5 |  |  | a switch: on-resistance far below the 84 kOhm legs, small charge |
-| cascode_n | MCN, MCP | 10 x 62 | 2 | 2.50 | 26.3 | sets the output resistance of the nmos side (gm r of a 2 um device) and the lower end of the swing; area from its share (1.5 uV at 3 sigma) of the offset budget |
-| cascode_p | MDN, MDP | 10 x 3 | 0.5 | 2.50 | 17.7 | its gate must sit a pfet threshold (about 1 V) below its source, so it runs near gm/ID 16 at a short length, where the pfet's gm/gds (about 150) still leaves the nmos side setting the gain; set by density on the pfet's shoulder; area from its share (1.5 uV at 3 sigma) of the offset budget |
+| cascode_n | MCN, MCP | 10 x 15 | 2 | 2.50 | 25.0 | sets the output resistance of the nmos side (gm r of a 2 um device) and the lower end of the swing; area from its share (1.5 uV at 3 sigma) of the offset budget |
+| cascode_p | MDN, MDP | 10 x 2 | 0.5 | 2.50 | 17.5 | its gate must sit a pfet threshold (about 1 V) below its source, so it runs near gm/ID 16 at a short length, where the pfet's gm/gds (about 150) still leaves the nmos side setting the gain; set by density on the pfet's shoulder; area from its share (1.5 uV at 3 sigma) of the offset budget |
 | switch_p | MP1, MP2, MP3, MP4 | 4 x 1 | 0.5 |  |  | a switch: on-resistance far below the 84 kOhm legs, small charge |
-| load_cascode | MLA, MLB | 10 x 2 | 0.5 | 2.50 | 17.4 | as the pmos cascode; it cascodes the load inside the chopped path |
+| load_cascode | MLA, MLB | 10 x 2 | 0.5 | 2.50 | 17.3 | as the pmos cascode; it cascodes the load inside the chopped path |
 | load | MRA, MRB | 1 x 5 | 4 | 2.50 | 7.5 | like the sink, a low gm per ampere for noise; it is also the unit of the common-mode diode |
 | cmfb_pair | MQ1, MQ2, MQ3, MQ4 | 1 x 3 | 0.5 | 0.50 | 22.1 | weak inversion gives the smallest gate-source voltage, which leaves the common-mode tails in saturation below an output common mode of vcm |
 | cmfb_tail | MQT1, MQT2, MQT3, MQT4 | 1 x 1 | 8 | 0.50 | 9.6 | one nmos mirror unit under each side of the common-mode pairs |
-| cmfb_degeneration | MQR1_0, MQR1_1, MQR1_2, MQR1_3 ... | 1 x 1 | 8 |  |  | a pair in weak inversion is linear over only about 50 mV, so a triode nmos between its sides (gate on vdd) spreads that over the single-ended swing; the pair itself stays in weak inversion, which keeps its tails in saturation at the lowest output (11 in series, about 430 kOhm) |
+| cmfb_degeneration | MQR1_0, MQR1_1, MQR1_2, MQR1_3 ... | 1 x 1 | 8 |  |  | a pair in weak inversion is linear over only about 50 mV, so a triode nmos between its sides (gate on vdd) spreads that over the single-ended swing; the pair itself stays in weak inversion, which keeps its tails in saturation at the lowest output (11 in series, about 428 kOhm) |
 | cmfb_diode | MQD, MQE | 1 x 2 | 4 |  |  | unit of the loads (see load) |
 | mirror_n | MB0, MB1, MB7, MB9 | 1 x 1; 1 x 2 | 8 |  |  | nmos mirror unit (see sink) |
-| mirror_p | MB2, MB3, MB5 | 1 x 8; 1 x 16; 1 x 20 | 2 |  |  | pmos mirror unit (see tail) |
+| mirror_p | MB2, MB3, MB5 | 1 x 8; 1 x 20 | 2 |  |  | pmos mirror unit (see tail) |
 | bias_n | MB4, MB6 | 1 x 1 | 8 |  |  | diode-connected devices whose gate-source voltage sets each cascode gate; width from the table at the target voltage and the branch current, with more current where the narrowest device would overshoot |
 | bias_p | MB8, MB10 | 1 x 1 | 8 |  |  | diode-connected devices whose gate-source voltage sets each cascode gate; width from the table at the target voltage and the branch current, with more current where the narrowest device would overshoot |
 | logic_n | XI0n, XI9n, XI10n, XG3n1 ... | 0.42 x 1; 0.42 x 1 | 0.15; 1 |  |  | clock generator, smallest devices; the delay inverters are long for the non-overlap time |
@@ -33,12 +33,12 @@ Folded cascode with a pmos input pair, input chopper, nmos and pmos output chopp
 
 | Row | Limit | tt_27_1v80 | ss_m40_1v62 | ff_50_1v62 | ff_50_1v98 |
 |---|---|---|---|---|---|
-| gain | >= 70 dB | 101.9 | 102.6 | 101.2 | 101.3 |
-| noise | <= 40 nV/rtHz | 61.5 | 50.6 | 64.5 | 64.3 |
-| swing | >= 0.8 V | 1.31 | 1.17 | 0.75 | 1.23 |
-| supply | <= 60 uA | 25.0 | 25.0 | 25.0 | 25.0 |
+| gain | >= 70 dB | 100.9 | 101.3 | 100.5 | 100.6 |
+| noise | <= 40 nV/rtHz | 61.2 | 50.3 | 64.3 | 64.1 |
+| swing | >= 0.8 V | 1.33 | 1.21 | 0.82 | 1.27 |
+| supply | <= 60 uA | 25.5 | 25.5 | 25.5 | 25.5 |
 | gain target of the loop study | >= 73 dB | met | met | met | met |
-| static noise floor, 10 to 100 kHz | | 31.2 | 23.2 | 34.2 | 34.0 |
+| static noise floor, 10 to 100 kHz | | 31.2 | 23.1 | 34.2 | 33.9 |
 
 The noise row is the input density in the band after chopping: the static density folded over the odd harmonics k of the 4096 Hz chopper frequency with weights 8 / (pi^2 k^2), to the 21st, and the floor beyond. Each device's flicker enters at those harmonics with its table exponent.
 
@@ -47,7 +47,7 @@ Share of the output noise power at 4096 Hz, tt_27_1v80:
 | Group | Predicted | Schematic | Flicker part of it (schematic) |
 |---|---|---|---|
 | pair | 6.8% | 6.9% | 28% |
-| sink | 85.1% | 85.0% | 82% |
+| sink | 85.0% | 85.0% | 82% |
 | load | 7.0% | 6.7% | 74% |
 | switch_in | 1.1% | 1.0% | 0% |
 | sink_cascode |  | 0.4% | 99% |
@@ -57,30 +57,30 @@ Headroom over the table's saturation voltage (V):
 
 | Device | tt_27_1v80 | ss_m40_1v62 | ff_50_1v62 | ff_50_1v98 |
 |---|---|---|---|---|
-| sink | 0.070 | 0.054 | 0.073 | 0.073 |
-| sink_cascode | 0.070 | 0.074 | 0.073 | 0.071 |
-| cascode_n | 0.377 | 0.449 | 0.358 | 0.358 |
-| cascode_p | 0.440 | 0.343 | 0.238 | 0.596 |
-| load_cascode | 0.097 | 0.096 | 0.105 | 0.098 |
-| load | 0.075 | 0.049 | 0.085 | 0.085 |
-| pair | 0.792 | 1.004 | 0.718 | 0.719 |
-| tail | 0.425 | 0.117 | 0.296 | 0.657 |
-| cmfb_tail | 0.049 | 0.015 | 0.080 | 0.080 |
+| sink | 0.067 | 0.052 | 0.070 | 0.070 |
+| sink_cascode | 0.063 | 0.066 | 0.063 | 0.061 |
+| cascode_n | 0.382 | 0.453 | 0.367 | 0.367 |
+| cascode_p | 0.459 | 0.353 | 0.256 | 0.613 |
+| load_cascode | 0.076 | 0.078 | 0.082 | 0.076 |
+| load | 0.070 | 0.045 | 0.082 | 0.082 |
+| pair | 0.800 | 1.012 | 0.729 | 0.731 |
+| tail | 0.424 | 0.116 | 0.296 | 0.656 |
+| cmfb_tail | 0.046 | 0.009 | 0.075 | 0.075 |
 
 ## Offset
 
-Raw offset sigma (unchopped): 0.58 mV, 3 sigma 1.73 mV.
+Raw offset sigma (unchopped): 0.60 mV, 3 sigma 1.80 mV.
 
 | Residual term (sigma) | Predicted (uV) |
 |---|---|
-| cascode mismatch, nmos output chopper | 0.453 |
+| cascode mismatch, nmos output chopper | 0.422 |
 | charge mismatch, nmos output chopper | 0.004 |
-| cascode mismatch, pmos output chopper | 0.355 |
+| cascode mismatch, pmos output chopper | 0.310 |
 | charge mismatch, pmos output chopper | 0.008 |
-| input chopper | 0.027 |
-| root sum | 0.576 |
+| input chopper | 0.029 |
+| root sum | 0.525 |
 
-3 sigma of the root sum: 1.73 uV against the budget of 5 uV and the 10 uV row; the chopped offset bench comes later.
+3 sigma of the root sum: 1.57 uV against the budget of 5 uV and the 10 uV row; the chopped offset bench comes later.
 
 ## Simulated
 
@@ -89,22 +89,22 @@ After extraction: signoff sim signoff/integrator_sky130.toml BENCH --samples 0 f
 
 | Row | Corner | Predicted | Schematic | Difference | After extraction |
 |---|---|---|---|---|---|
-| gain (dB) | tt_27_1v80 | 101.9 | 100.7 | -1.1% | 100.7 |
-| gain (dB) | ss_m40_1v62 | 102.6 | 99.1 | -3.5% | 99.1 |
-| gain (dB) | ff_50_1v62 | 101.2 | 99.7 | -1.5% | 99.7 |
-| gain (dB) | ff_50_1v98 | 101.3 | 100.7 | -0.6% | 100.7 |
-| noise (nV/rtHz) | tt_27_1v80 | 61.5 | 60.9 | -0.9% | 33.8 |
-| noise (nV/rtHz) | ss_m40_1v62 | 50.6 | 50.5 | -0.3% | 26.0 |
-| noise (nV/rtHz) | ff_50_1v62 | 64.5 | 64.4 | -0.1% | 37.0 |
-| noise (nV/rtHz) | ff_50_1v98 | 64.3 | 63.4 | -1.4% | 36.3 |
-| swing (V) | tt_27_1v80 | 1.31 | 1.12 | -14.2% | 1.10 |
-| swing (V) | ss_m40_1v62 | 1.17 | 1.04 | -11.0% | 1.03 |
-| swing (V) | ff_50_1v62 | 0.75 | 0.90 | +19.0% | 0.87 |
-| swing (V) | ff_50_1v98 | 1.23 | 1.20 | -3.0% | 1.17 |
-| supply (uA) | tt_27_1v80 | 25.0 | 24.6 | -1.7% | 24.6 |
-| supply (uA) | ss_m40_1v62 | 25.0 | 24.1 | -3.6% | 24.1 |
-| supply (uA) | ff_50_1v62 | 25.0 | 24.6 | -1.6% | 24.6 |
-| supply (uA) | ff_50_1v98 | 25.0 | 24.7 | -1.0% | 24.7 |
+| gain (dB) | tt_27_1v80 | 100.9 | 100.6 | -0.3% | 100.7 |
+| gain (dB) | ss_m40_1v62 | 101.3 | 97.7 | -3.6% | 99.1 |
+| gain (dB) | ff_50_1v62 | 100.5 | 99.2 | -1.3% | 99.7 |
+| gain (dB) | ff_50_1v98 | 100.6 | 100.6 | +0.1% | 100.7 |
+| noise (nV/rtHz) | tt_27_1v80 | 61.2 | 60.9 | -0.5% | 33.8 |
+| noise (nV/rtHz) | ss_m40_1v62 | 50.3 | 50.4 | +0.3% | 26.0 |
+| noise (nV/rtHz) | ff_50_1v62 | 64.3 | 64.4 | +0.2% | 37.0 |
+| noise (nV/rtHz) | ff_50_1v98 | 64.1 | 63.4 | -1.1% | 36.3 |
+| swing (V) | tt_27_1v80 | 1.33 | 1.13 | -14.9% | 1.10 |
+| swing (V) | ss_m40_1v62 | 1.21 | 1.06 | -12.9% | 1.03 |
+| swing (V) | ff_50_1v62 | 0.82 | 0.91 | +10.4% | 0.87 |
+| swing (V) | ff_50_1v98 | 1.27 | 1.20 | -5.0% | 1.17 |
+| supply (uA) | tt_27_1v80 | 25.5 | 25.1 | -1.7% | 24.6 |
+| supply (uA) | ss_m40_1v62 | 25.5 | 24.6 | -3.5% | 24.1 |
+| supply (uA) | ff_50_1v62 | 25.5 | 25.1 | -1.6% | 24.6 |
+| supply (uA) | ff_50_1v98 | 25.5 | 25.3 | -1.0% | 24.7 |
 
 Wiring capacitance of the extracted layout, from each net (with its rc pieces) to every other net, MIM devices left out (fF):
 
@@ -121,19 +121,11 @@ Wiring capacitance of the extracted layout, from each net (with its rc pieces) t
 
 ## Missed
 
-- noise at tt_27_1v80: predicted 61.5, at most 40 allowed
-- noise at ss_m40_1v62: predicted 50.6, at most 40 allowed
-- noise at ff_50_1v62: predicted 64.5, at most 40 allowed
-- swing at ff_50_1v62: predicted 0.753, at least 0.8 wanted
-- noise at ff_50_1v98: predicted 64.3, at most 40 allowed
+- noise at tt_27_1v80: predicted 61.2, at most 40 allowed
+- noise at ss_m40_1v62: predicted 50.3, at most 40 allowed
+- noise at ff_50_1v62: predicted 64.3, at most 40 allowed
+- noise at ff_50_1v98: predicted 64.1, at most 40 allowed
 
 ## Other kit
 
-Predicted by the sizer for the sg13g2 budget (`designs/sizing_sg13g2.toml`); the block itself is not built yet.
-
-| Corner | gain (dB) | noise (nV/rtHz) | swing (Vpp) | supply (uA) |
-|---|---|---|---|---|
-| tt_27_1v20 | 73.4 | 85.6 | 0.15 | 22.5 |
-| ss_m40_1v08 | 78.0 | 75.9 | 0.00 | 22.5 |
-| ff_50_1v08 | 70.3 | 87.2 | 0.00 | 22.5 |
-| ff_50_1v32 | 70.6 | 87.1 | 0.01 | 22.5 |
+The sg13g2 budget could not be sized: nmos at L 1.0 um: 0.552 nA/um lies outside VGS 0.05 to 1.325 V
