@@ -12,8 +12,8 @@ from .characterise import KINDS, VSB, corners, grid, noise_grid, settings
 SWEPT = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "vth", "vdsat")
 NOISE = ("sth_gm", "svg_fl_wl", "fl_exponent")
 # ID/W rises exponentially with VGS in weak inversion, where a linear interpolation between nodes reads
-# it 14 to 48 % high, so it is interpolated in its logarithm; the floor stands for the zero current at
-# VDS = 0, which no lookup of a conducting device reaches
+# it 8 to 54 % high, so it is interpolated in its logarithm; the floor stands for the zero current at
+# VDS = 0, and below the first step of VDS the current is read in proportion to VDS
 LOGARITHMIC = ("id_w",)
 CURRENT_FLOOR = 1e-30
 # a target is flat when gm/ID changes by less than FLAT_CHANGE over FLAT_WINDOW of VGS around it
@@ -112,6 +112,9 @@ class Table:
         return interpolator, point
 
     def value(self, kind, name, l, vgs, vds, vsb=0.0):
+        if name in LOGARITHMIC and math.isfinite(vds) and 0 <= vds < self.vds[1]:
+            # below the first step of VDS the current is in proportion to VDS, not to its logarithm
+            return self.value(kind, name, l, vgs, float(self.vds[1]), vsb) * vds / float(self.vds[1])
         interpolator, point = self._point(kind, name, l, vgs, vds, vsb)
         result = float(interpolator(point)[0])
         if name in LOGARITHMIC:

@@ -315,9 +315,12 @@ def size_for_offset(kit, tables, choices, coefficients, rounds=4):
         if not grown:
             break
         # the cascodes' new gate voltages move the bias diodes, so the rest is sized again around them
+        # a grown cascode must stay inside the tables at every corner, not only the typical one
         try:
             candidate = size(kit, tables, choices, keep={**{role: design.sizes[role] for role in ("cascode_n", "cascode_p")}, **grown})
             figures = evaluate(candidate, at, corner)
+            for other in corners(kit):
+                evaluate(candidate, {key: tables[key][other["name"]] for key in tables}, other)
         except TableError as error:
             design.missed.append(f"cascodes grown for offset leave the table ({error}); the last size that fits is kept")
             break

@@ -128,4 +128,11 @@ Wiring capacitance of the extracted layout, from each net (with its rc pieces) t
 
 ## Other kit
 
-The sg13g2 budget could not be sized: nmos at L 1.0 um: 0.552 nA/um lies outside VGS 0.05 to 1.325 V
+Predicted by the sizer for the sg13g2 budget (`designs/sizing_sg13g2.toml`); the block itself is not built yet.
+
+| Corner | gain (dB) | noise (nV/rtHz) | swing (Vpp) | supply (uA) |
+|---|---|---|---|---|
+| tt_27_1v20 | 73.3 | 85.9 | 0.15 | 22.5 |
+| ss_m40_1v08 | 77.9 | 76.2 | 0.00 | 22.5 |
+| ff_50_1v08 | 70.3 | 87.1 | 0.00 | 22.5 |
+| ff_50_1v32 | 70.7 | 87.0 | 0.02 | 22.5 |
