@@ -1,6 +1,7 @@
 import math
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 
 
 def _finite(name, value):
@@ -41,6 +42,43 @@ def input_white_noise(gm_in, sid_in, sid_sink, sid_load):
     for name, value in (("sid_in", sid_in), ("sid_sink", sid_sink), ("sid_load", sid_load)):
         _not_negative(name, value)
     return 2 * (sid_in + sid_sink + sid_load) / gm_in**2
+
+
+def attenuation_of(value):
+    """The attenuation N of the integrating current, a whole number of at least 1."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value != int(value) or value < 1:
+        raise ValueError(f"the attenuation N must be a whole number of at least 1, got {value!r}")
+    return int(value)
+
+
+def partition_noise(folded_current, attenuation):
+    """Drain current density (A^2/Hz) that an N-way divider of the folded current leaves on one side.
+
+    folded_current is I_F, the total folded current of one side, which N equal units share; the output
+    unit's share of it fluctuates by 2 q I_F (N - 1) / N^2, which gm_in / N refers to the input as
+    2 q I_F (N - 1) of drain density. No division, no partition noise.
+    """
+    attenuation = attenuation_of(attenuation)
+    if not math.isfinite(folded_current) or folded_current <= 0:
+        raise ValueError(f"the folded current I_F must be positive and finite, got {folded_current}")
+    return 2 * ELECTRON * folded_current * (attenuation - 1)
+
+
+def attenuated_input_noise(gm_in, sid_in, sid_sink, sid_load, folded_current, attenuation=1, sid_cascode=0.0):
+    """Input-referred noise of the folded cascode with its integrating current divided N ways, in V^2/Hz.
+
+    S = 2 (S_in + S_sink + S_partition + N^2 (S_load + S_cascode)) / gm_in^2: the pair and the sinks
+    feed the divider, whose output unit passes 1/N of their noise as of the signal, while the loads and
+    the cascodes after it reach the input through gm_in / N.
+    """
+    _positive("gm_in", gm_in)
+    for name, value in (("sid_in", sid_in), ("sid_sink", sid_sink), ("sid_load", sid_load),
+                        ("sid_cascode", sid_cascode)):
+        _not_negative(name, value)
+    attenuation = attenuation_of(attenuation)
+    partition = partition_noise(folded_current, attenuation)
+    return 2 * (sid_in + sid_sink + partition + attenuation ** 2 * (sid_load + sid_cascode)) / gm_in ** 2
 
 
 def nv_per_root_hz(density_v2_hz):
@@ -122,15 +160,16 @@ def input_chopper_offset(r_on1, r_on2, r_source, charge_mismatch, f_chop):
     return 2 * (r_on1 + r_on2 + r_source) * charge_mismatch * f_chop
 
 
-def output_chopper_offset(charge_mismatch, f_chop, gm_in):
+def output_chopper_offset(charge_mismatch, f_chop, gm_in, attenuation=1):
     """Input-referred offset from one output chopper's charge mismatch, in V.
 
-    Equations 5-22 to 5-24 of the thesis, section 5.2.3.
+    Equations 5-22 to 5-24 of the thesis, section 5.2.3; past a divider of N units the chopper's charge
+    reaches the input through gm_in / N.
     """
     _finite("charge_mismatch", charge_mismatch)
     _positive("f_chop", f_chop)
     _positive("gm_in", gm_in)
-    return 2 * charge_mismatch * f_chop / gm_in
+    return 2 * charge_mismatch * f_chop * attenuation_of(attenuation) / gm_in
 
 
 def node_resistance(r_stack, r_other=None):
@@ -159,7 +198,7 @@ def cascode_mismatch_voltage(sigma_vgs, sigma_ron, branch_current):
     return math.hypot(sigma_vgs, sigma_ron * branch_current)
 
 
-def cascode_mismatch_offset(f_chop, c_p1, c_p2, v_d, r_node, gm_in):
+def cascode_mismatch_offset(f_chop, c_p1, c_p2, v_d, r_node, gm_in, attenuation=1):
     """Input-referred offset from cascode mismatch at one output chopper, in V.
 
     The mechanism of equation 5-27 of the thesis, section 5.2.3, taken for each
@@ -174,15 +213,17 @@ def cascode_mismatch_offset(f_chop, c_p1, c_p2, v_d, r_node, gm_in):
 
     c_p1 and c_p2 are the capacitances of the two switched nodes (F), the
     folding nodes on the side of the stack, and r_node the resistance of
-    node_resistance (Ohm).
+    node_resistance (Ohm). Past a divider of N units the chopper sees the
+    output unit's drain, and the term reaches the input through gm_in / N.
     """
+    attenuation = attenuation_of(attenuation)
     _positive("f_chop", f_chop)
     _not_negative("c_p1", c_p1)
     _not_negative("c_p2", c_p2)
     _finite("v_d", v_d)
     _positive("r_node", r_node)
     _positive("gm_in", gm_in)
-    return (2 * f_chop * (c_p1 + c_p2) * v_d + v_d / r_node) / gm_in
+    return (2 * f_chop * (c_p1 + c_p2) * v_d + v_d / r_node) * attenuation / gm_in
 
 
 def combine_independent(*terms):
@@ -212,10 +253,23 @@ def cascode_resistance(gm_cascode, r_cascode, r_below):
     return r_below + r_cascode + gm_cascode * r_cascode * r_below
 
 
-def dc_gain(gm_in, r_up, r_down):
-    """DC gain in V/V of a transconductor into r_up || r_down."""
+def dc_gain(gm_in, r_up, r_down, attenuation=1):
+    """DC gain in V/V of a transconductor into r_up || r_down, its current divided attenuation ways."""
     _positive("gm_in", gm_in)
-    return gm_in * parallel(r_up, r_down)
+    return gm_in / attenuation_of(attenuation) * parallel(r_up, r_down)
+
+
+def output_unit_resistance(r_unit, attenuation):
+    """Resistance (Ohm) at the drain of the divider's output unit, whose N - 1 siblings hold its source.
+
+    The siblings hold the shared source at 1 / ((N - 1) gm_u), so the unit's own gm_u r_o lifts its
+    drain resistance only to r_o N / (N - 1).
+    """
+    attenuation = attenuation_of(attenuation)
+    _positive("r_unit", r_unit)
+    if attenuation < 2:
+        raise ValueError("a divider of one unit holds no source: the output unit needs N of at least 2")
+    return r_unit * attenuation / (attenuation - 1)
 
 
 def gain_db(gain):

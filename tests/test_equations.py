@@ -173,3 +173,59 @@ def test_worst_of_a_ceiling_is_the_greatest(values):
 def test_worst_refuses(values, sense, message):
     with pytest.raises(ValueError, match=message):
         eq.worst(values, sense)
+
+
+# the integrating current divided N ways
+
+def test_partition_noise_of_the_review_case_by_hand():
+    # review finding T1: gm_in 45 uS, N = 4, I_F 0.35 uA a side gives 18.2 nV/rtHz of partition noise;
+    # 2 sides * 2 q * 0.35 uA * 3 / (45 uS)^2 = 3.32e-16 V^2/Hz
+    density = 2 * eq.partition_noise(0.35e-6, 4) / 45e-6 ** 2
+    assert density == close(2 * 2 * 1.602176634e-19 * 0.35e-6 * 3 / 45e-6 ** 2)
+    assert eq.nv_per_root_hz(density) == pytest.approx(18.2, abs=0.05)
+
+
+def test_no_division_no_partition_noise():
+    assert eq.partition_noise(2.5e-6, 1) == 0.0
+
+
+@pytest.mark.parametrize("first, second", [((4, 1e-6), (8, 2e-6)), ((8, 2e-6), (4, 1e-6))])
+def test_partition_noise_grows_with_the_current_and_the_siblings(first, second):
+    # the term is 2 q I_F (N - 1): N = 8 at twice the current is 2 * 7 / 3 times N = 4, in either order
+    ratio = eq.partition_noise(second[1], second[0]) / eq.partition_noise(first[1], first[0])
+    expected = (second[1] * (second[0] - 1)) / (first[1] * (first[0] - 1))
+    assert ratio == pytest.approx(expected, rel=0.10)
+    assert ratio == pytest.approx(14 / 3 if second[0] == 8 else 3 / 14, rel=1e-9)
+
+
+def test_attenuated_noise_refers_the_loads_n_squared():
+    plain = eq.attenuated_input_noise(80e-6, 1e-24, 2e-24, 1e-24, 1e-6, 1)
+    assert plain == close(eq.input_white_noise(80e-6, 1e-24, 2e-24, 1e-24))
+    divided = eq.attenuated_input_noise(80e-6, 1e-24, 2e-24, 1e-24, 1e-6, 4)
+    assert divided == close(2 * (1e-24 + 2e-24 + eq.partition_noise(1e-6, 4) + 16 * 1e-24) / 80e-6 ** 2)
+
+
+def test_gain_and_after_chopper_terms_through_gm_over_n():
+    assert eq.dc_gain(80e-6, 1e9, 1e9, 4) == close(eq.dc_gain(80e-6, 1e9, 1e9) / 4)
+    assert eq.cascode_mismatch_offset(4096.0, 1e-13, 1e-13, 1e-3, 1e7, 80e-6, 4) == \
+        close(4 * eq.cascode_mismatch_offset(4096.0, 1e-13, 1e-13, 1e-3, 1e7, 80e-6))
+    assert eq.output_chopper_offset(1e-16, 4096.0, 80e-6, 8) == close(8 * eq.output_chopper_offset(1e-16, 4096.0, 80e-6))
+
+
+def test_output_unit_resistance_by_hand():
+    # the siblings hold the source, so the drain sees r_o N / (N - 1): 4/3 of r_o at N = 4
+    assert eq.output_unit_resistance(30e6, 4) == close(40e6)
+    with pytest.raises(ValueError, match="N of at least 2"):
+        eq.output_unit_resistance(30e6, 1)
+
+
+@pytest.mark.parametrize("value", [0, 0.5, -2, 2.5, math.nan, "4", True])
+def test_attenuation_below_one_or_not_whole_is_refused(value):
+    with pytest.raises(ValueError, match="attenuation N must be a whole number of at least 1"):
+        eq.partition_noise(1e-6, value)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6, math.inf])
+def test_folded_current_not_positive_is_refused(current):
+    with pytest.raises(ValueError, match="folded current I_F must be positive"):
+        eq.partition_noise(current, 4)
