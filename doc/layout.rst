@@ -348,60 +348,83 @@ The specification's rows on the ``"c"`` netlist, from the full run (``signoff ru
      - four corners, and 40 mismatch samples of ``ac`` for the stretch rows
      - seconds each
 
-The swing bench first swept the open-loop integrator point by point with ``.dc``. With the kit's ``hs``
-compatibility mode, which signoff sets (``ngbehavior=hsa``), nearly every point of that sweep needed a
-gmin ramp, on the schematic too (483 s at tt) and with either solver; without that mode the same deck
-and netlist ran in 27 s with 7 ramps in all (runs outside signoff, 2026-12-22). With the ``hs`` mode set
-alone the sweep was slow and with ``a`` alone it was not; the cause in the mode was not found. In
-ngspice's source a DC sweep starts every point from a cold operating point in that mode, which fits what
-was seen: on the extracted netlist one corner took 2520 s even with a ``.nodeset`` of every net.
+The swing bench first swept the open-loop integrator point by point with ``.dc``. In the kit's ``hs``
+compatibility mode (``set ngbehavior=hsa``) such a sweep starts a gmin ramp at nearly every point, on the
+schematic too and with either solver. Signoff sets that mode itself. It writes the line into the
+``.spiceinit`` of its own ``spice/`` folder and points ngspice to it with ``SPICE_USERINIT_DIR``, and the
+kit's ``spinit``, which holds the same line, is not read. In the earlier design (runs outside signoff,
+2026-12-22) the sweep took 483 s at tt on the schematic in that mode and 27 s with 7 ramps without it,
+and in that mode one corner of the extracted netlist took 2520 s even with a ``.nodeset`` of every net.
+In those runs the sweep was slow with the ``hs`` mode set alone and not with ``a`` alone. The cause in
+the mode was not found, but in ngspice's source a DC sweep starts every point from a cold operating point
+in that mode.
 
 The bench now steps the input in a transient instead: a ``pwl`` source with a breakpoint at every step
 holds each of the 650 steps a side for 1e6 s, with ``method=gear`` and truncation limits loose enough
 (``trtol=1e6``, ``chgtol=1``) that each step takes the whole hold, and ``linearize`` reads the outputs at
 the breakpoints. Every time constant of the block is far shorter than the hold, so each point is the
 operating point reached from the point before, and no gmin ramp is needed. The transient's own operating
-point opens the servo: its capacitor starts at zero, as in the DC sweep. The two sweeps on the same
-netlists (DC sweep from ``alosizer measured`` and the extracted signoff run of 2026-12-22, transient from
-``make measured`` of 2026-12-22, and single runs outside signoff of the decks that signoff wrote, with
-only the hold changed):
+point opens the servo: its capacitor starts at zero, as in the DC sweep.
+
+The two sweeps were compared on the schematic on 2026-12-23. The deck is the one that ``signoff sim
+signoff/integrator_sky130.toml swing --schematic --corner C --samples 0`` wrote (``run.sp`` with its
+``cells.spice``). Its DC variant replaces each transient and its ``linearize`` by ``dc vx 0 -13 -0.02``
+or ``dc vx 0 13 0.02``, with ``vdir`` left at 1, and is otherwise the same deck. Each deck was run once
+with ngspice-45 (``ngspice -b run.sp``) in a folder of its own, with one thread, under signoff's
+``.spiceinit`` (mode ``hsa``) and under the same file without the ``ngbehavior`` line (no compatibility
+mode). The swing was read with ``SIGNOFF_DIR=FOLDER .venv/bin/python -m alosizer.measure swing``. The
+times are wall times on the shared eight-core machine, with up to three of these runs at once.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist, corner
+   * - Corner
+     - Mode
      - DC sweep (V)
-     - Transient, hold 1e4 s
-     - Transient, hold 1e6 s (the bench)
-   * - schematic, tt_27_1v80
-     - 1.12724
-     - 1.12804
-     - 1.12445
-   * - schematic, ss_m40_1v62
-     - 1.04471
-     - 1.04391
-     - 1.04182
-   * - schematic, ff_50_1v62
-     - 0.89713
-     -
-     - 0.89619
-   * - schematic, ff_50_1v98
-     - 1.19732
-     - 1.19950 (a trial deck outside the bench generator, with the bench's circuit, sweep and corner header)
-     - 1.19731
-   * - extracted, ff_50_1v98
-     - 1.171
-     -
-     - 1.17112
+     - Transient, hold 1e6 s (V)
+     - DC sweep time
+     - Transient time
+   * - tt_27_1v80
+     - ``hsa``
+     - 1.13019
+     - 1.13001
+     - 241 s
+     - 20 s
+   * - tt_27_1v80
+     - none
+     - 1.13081
+     - 1.12982
+     - 2.5 s
+     - 15 s
+   * - ss_m40_1v62
+     - ``hsa``
+     - 1.05499
+     - 1.05519
+     - 259 s
+     - 16 s
+   * - ss_m40_1v62
+     - none
+     - 1.06041
+     - 1.05994
+     - 3.4 s
+     - 15 s
 
-The sweeps agree within 0.3 % (3 mV), about what ngspice's relative tolerance of 1e-3 leaves on a 1 V
-output at the points from which the swing's 6 dB gain drop is read; the hold makes no steady
-difference (1e4 s is above the DC sweep at tt and below it at ss). With the transient the schematic's
-four corners take 36 s in all (``signoff sim ... swing --schematic --samples 0``, three cores) and the
-extracted netlist's 234 s (``signoff sim signoff/integrator_sky130.toml swing --samples 0``, three cores,
-both 2026-12-22). The extracted swing reads 1.105, 1.026, 0.869 and 1.171 V, 0.02 to 0.03 V under the
-schematic's; the extracted gain at the balance point equals the schematic's to 1e-4 dB, as a
-capacitance-only netlist must at DC, and what moves the ends of the swing was not traced.
+The transient runs in mode ``hsa`` read what ``signoff sim`` read from the same decks (1.13001 and
+1.05519 V). The two sweeps agree within 0.2 mV in mode ``hsa`` and within 1 mV without it, which is
+within ngspice's default relative tolerance of 1e-3 (neither the decks nor the start files set
+``reltol``). The mode moves the swing more than the sweep does, by 0.2 to 0.6 mV at tt and 4.8 to 5.4 mV
+at ss. In mode ``hsa`` the DC sweep started a gmin ramp at 1302 and 1299 of its 1302 points (tt, ss), and
+without the mode at 2 and 6. The transient's options (``method=gear trtol=1e6 chgtol=1``) stay in the DC
+decks. A DC run at tt without them wrote the same data in either mode.
+
+The comparison of the earlier design (2026-12-22), with a transient of 1e4 s hold beside the bench's, is
+not given here, because its DC figures came from other runs than its transient figures and cannot be
+rerun on the present design. For that design the transient bench took 36 s for the schematic's four
+corners (``signoff sim ... swing --schematic --samples 0``, three cores) and 234 s for the extracted
+netlist's (``signoff sim signoff/integrator_sky130.toml swing --samples 0``, three cores), both on
+2026-12-22. Its extracted swing read 1.105, 1.026, 0.869 and 1.171 V, 0.02 to 0.03 V under its
+schematic's. The extracted gain at the balance point equalled the schematic's to 1e-4 dB, as a
+capacitance-only netlist must at DC, and what moved the ends of the swing was not traced.
 
 On two cores the offset row's 40 runs take 792 s (``taskset -c 0,1 signoff sim
 signoff/integrator_sky130.toml offset -j 2``, 2026-12-22), and each offset fault as long again, so CI
