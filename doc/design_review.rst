@@ -8,8 +8,9 @@ of the design was simulated, so every figure in the table is an estimate that
 the named test or run must confirm. Step numbers refer to the Order of work
 section of *alosizer architecture*. The second table holds a case found after
 the first cells were drawn, and the third the findings of the review of the
-changed plan. The last two hold the noise finding that a measurement made after
-the second change, and the findings of the review of the third change.
+changed plan. The last three hold the findings of the review of the second change,
+the noise finding that a measurement made after it, and the findings of the review
+of the third change.
 
 First review
 ------------
@@ -37,8 +38,8 @@ First review
        (the 4 f_ch of equation 5-27). Its feedthrough and cascode terms are
        budgeted.
      - Offset bench on the schematic with a 1 mV VT shift on one PMOS load,
-       which must move the reading by less than 1 uV. To be built in step 6,
-       not built yet.
+       which must move the reading by less than 1 uV (``tests/test_offset.py``,
+       passes in the pytest of 2026-12-23).
    * - R2
      - The cascode-mismatch offset term was understated
      - high
@@ -52,8 +53,10 @@ First review
        cascoded on both kits, the input pair is long, and the cascodes are
        sized from their share of the 5 uV offset budget.
      - Offset bench with 1 mV in series with one NMOS cascode gate, whose
-       reading must agree with the sizer's predicted term within 25 %. To be
-       built in step 6, not built yet.
+       reading must agree with the sizer's predicted term within 25 %
+       (``tests/test_offset.py``). With the term mended to count the step
+       once on the folding nodes it reads 1.07 uV against 1.41 uV predicted
+       (pytest of 2026-12-23, *Residual offset of the SKY130 integrator*).
    * - R3
      - SG13G2 could not meet noise and swing at the planned currents
      - high
@@ -90,8 +93,10 @@ First review
        model runs the plan's budget figures (``alosizer loop --kit KIT
        --study``, *Thermal sigma-delta loop model*): no studied gain keeps the
        loop off the clamp, C_int is 50 pF on SKY130 and 59 pF on SG13G2, and
-       the gain target is 73 dB. The run with the signed-off integrator's
-       figures is not made yet.
+       the gain target is 73 dB. With the built block's figures at its
+       fastest crossing the loop sits on the clamp 51 % of the periods
+       (``alosizer loop --kit sky130``, 2026-12-23); the rows
+       ``alosizer:loop_model:*`` are pending.
    * - R5
      - The offset servo measured its own transient
      - high
@@ -107,8 +112,8 @@ First review
      - A readback test on a mismatch sample with 1 mV behind the input
        chopper and 20 uV injected, which must read 20 uV within 1 uV, and a
        settling test whose readings at the standard length and at 2.5 times
-       it must differ by less than 0.5 uV. To be built in step 6, not built
-       yet.
+       it must differ by less than 0.5 uV (``tests/test_offset.py``, both pass
+       in the pytest of 2026-12-23; the readback reads 19.357 uV).
    * - R6
      - CI ran past 60 minutes on two cores
      - high
@@ -120,8 +125,8 @@ First review
      - Every run is counted in the CI table and has a time budget (6 s for
        the offset transient on the extracted netlist). The budgets are
        measured with ``taskset -c 0,1``, and every CI stage prints its time.
-     - A timed ``.ci/run`` on two cores once the offset bench exists. To be
-       run in step 6, not run yet.
+     - A timed ``.ci/run`` on two cores, whose stage times the layout manual
+       gives (*Layout of the chopped integrator*, Run times).
    * - R7
      - The other kit's tables cannot fail the gain row on SKY130
      - high
@@ -135,8 +140,9 @@ First review
        closest design and lists the missed targets in its report. The fault
        is planted on both kits, and where it survives it is listed with its
        measured gain. The design is not changed to catch it.
-     - The ``other_kit_table`` fault entries of both integrator
-       configurations. To be built in step 9, not built yet.
+     - The ``other_kit_table`` fault entry of ``signoff/integrator_sky130.toml``,
+       which survives on SKY130 and is pending with its gain; the SG13G2 entry
+       waits for its block.
    * - R8
      - Halving the input pair cannot fail the offset row
      - high
@@ -148,10 +154,11 @@ First review
        with its measured figures and the analysis, which blocks a release.
        The sizer's predicted raw offset, which does respond, is compared with
        ngspice.
-     - The ``half_input_pair`` fault entries, to be built in step 6 and not
-       built yet. The raw-offset prediction of step 2 exists at device pair
-       level (``tests/test_predictions.py``, a 200-sample Monte Carlo of
-       8 um by 1 um pairs on both kits), not yet for the sized input pair.
+     - The ``half_input_pair`` fault entry of ``signoff/integrator_sky130.toml``
+       (release runs only), which survives on SKY130 and is pending with its
+       figure. The raw-offset prediction exists at device pair level
+       (``tests/test_predictions.py``, a 200-sample Monte Carlo of 8 um by
+       1 um pairs on both kits), not for the sized input pair.
    * - R9
      - The gain bench read the gain at its own servo's corner
      - medium
@@ -163,8 +170,8 @@ First review
      - Every ratio is taken from the block's own pins, and the servo's loop
        gain is at most 0.01 at the frequency where the gain is read.
      - The ``ac`` bench run on a behavioural integrator with a DC gain of
-       72.0 dB and a pole at 33.6 Hz, which must read 72.0 dB within 0.1 dB.
-       To be built in step 4, not built yet.
+       72.0 dB and a pole at 33.6 Hz, which must read 72.0 dB within 0.1 dB
+       (``tests/test_benches.py``, passes in the pytest of 2026-12-23).
    * - R10
      - The quantizer sampled at the ripple's peak
      - medium
@@ -178,8 +185,8 @@ First review
        period (*A Low-Power Thermal Wind Sensor in CMOS Technology*,
        Figure 5-4).
      - The offset bench prints the output sampled on the falling edges, and
-       the ripple error there must be under 1 % of the ripple's peak. To be
-       built in step 6, not built yet.
+       the ripple error there must be under 1 % of the ripple's peak
+       (``tests/test_offset.py``, passes in the pytest of 2026-12-23).
 
 Second review
 -------------
@@ -309,6 +316,80 @@ it.
        settings and on the verdict, which flips when the amplifier's
        density is raised 100 times.
 
+
+Review of the second change
+---------------------------
+
+The first SKY130 block met every block row but the area, yet the loop model, given its built figures,
+showed it clipping about half of the time. The plan then made the integrating rate a requirement of the
+block and proposed an attenuation of the integrating current inside the chopped path, stacked MIM on
+SKY130 and an SG13G2 stack without load cascodes. One reviewer read the requirements and the changed plan
+and worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 7 26 26 23
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+   * - T1
+     - The design equations stopped at the attenuator
+     - high
+     - SKY130 at a gm_in of 45 uS, N = 4 and I_F of 0.35 uA a side: input 22.7, partition 18.2 and load
+       14.1 nV/rtHz, where the unchanged noise row gave the load 3.5. Read as the branch current, I_F
+       makes the partition term 36.5 nV/rtHz and the row 43. On SG13G2 (gm_in 100 uS, N = 4, I_F
+       0.5 uA) the gain is 76.4 dB where the unchanged row said 88.5 dB.
+     - I_F is the total folded current of a side. N enters the gain, noise and cascode-mismatch rows,
+       the partition noise is a term of its own, and the output unit's drain is the cascode's R_node.
+     - ``alosizer.equations`` carries N and I_F (``tests/test_equations.py``: the review's partition
+       term of 18.2 nV/rtHz by hand, none at N = 1, the term in proportion to I_F (N - 1), the loads
+       N^2 times, gain and after-chopper terms through gm_in / N, r_o N / (N - 1), and N under 1 or
+       I_F not positive refused). The sizer does not size an attenuator yet, and the predictions at
+       N = 4 against ngspice are not made.
+   * - T2
+     - A switched-capacitor common-mode sensor leaks across the integrator
+     - high
+     - Refreshed at 8192 Hz, 200 fF from each output to ``vcm`` is 0.61 GOhm, which takes a 90 dB gain
+       to 80.3 dB and the loop's residual to 1.35e-3. The static benches leave its control node without
+       a DC path and cannot see the leak.
+     - Continuous-time common-mode feedback on both kits, kept in saturation over the whole output
+       window at the low supply.
+     - The SKY130 block senses its outputs with two degenerated nmos pairs (continuous time). The
+       SG13G2 integrator's swing and gain benches at 1.08 V are not built yet.
+   * - T3
+     - SG13G2 missed the loop's gain without boosting, and a booster's offset was not budgeted
+     - high
+     - The loop's 1e-3 residual needs 83 dB, and the unboosted SG13G2 stack gives about 76.5 dB. A
+       booster after the output chopper turns its own offset into cascode mismatch, about 6 uV per mV at
+       N = 4, against a 0.5 uV share.
+     - The gain budget is 90 dB on both kits, reached on SG13G2 by a small folded current or by
+       boosters whose inputs are sized from the cascode-mismatch share and counted in the area.
+     - The SG13G2 gain row at every corner and its offset row. Not built yet.
+   * - T4
+     - The other kit's tables cannot fail the gain row on SG13G2 either
+     - medium
+     - With boosting or with the small folded current, the NMOS length no longer sets the gain, and the
+       PMOS side alone gives about 90 dB.
+     - None in the design. The fault runs on both kits, and where it survives it is listed with this
+       analysis.
+     - The ``other_kit_table`` entry of ``signoff/integrator_sky130.toml``; the SG13G2 entry waits for
+       its block.
+   * - T5
+     - The integrating rate was budgeted at the typical corner only
+     - medium
+     - At a fixed bias current the pair's gm/ID rises about 24 % at -40 C and the MIM is 10 % low at its
+       low corner, so the rate rises 1.11 times at the slow cold corner of CI and 1.39 times at its
+       crossing with passives low.
+     - N C_int is budgeted at the fastest crossing, and the loop's rows are judged there with the
+       lowest corner's gain and swing.
+     - The loop model runs at the fastest crossing (``alosizer loop --kit sky130``, 2026-12-23): the
+       sizer's gm_in of 110.1 uS at ss_m40_1v62 and the MIM at 0.88 of its value give 1.227e6 rad/s,
+       1.44 times the typical corner's; its three rows are missed and pending
+       (``doc/loop_model.rst``). The crossings run outside CI is not made yet.
 
 Found by measurement after the second change
 --------------------------------------------
