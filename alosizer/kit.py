@@ -18,6 +18,12 @@ DEVICE_KEYS = {
     "mim": {"model": str, "symbol": str, "density_ff_um2": float, "perimeter_ff_um": float,
             "unit_max_um": float, "bottom": str, "mim": str, "cut": str, "top": str},
 }
+# a second MIM, stacked over the first in one footprint where the kit has one, whose bottom plate is
+# the first MIM's top metal
+OPTIONAL_DEVICE_KEYS = {
+    "mim_upper": {"model": str, "symbol": str, "density_ff_um2": float, "perimeter_ff_um": float,
+                  "bottom": str, "mim": str, "cut": str, "top": str},
+}
 MOS_LAYER_LISTS = ("implant", "tap_implant", "well")
 MIM_LAYERS = ("bottom", "mim", "cut", "top")
 
@@ -49,6 +55,16 @@ RULES = {
     "mim_bottom_space": "MIM spacing to an unrelated bottom-plate metal",
     "mim_cut_size": "MIM via size",
     "mim_cut_enclosure": "MIM enclosure of its via",
+}
+# rules of the upper MIM, required when the kit has one and refused otherwise
+MIM_UPPER_RULES = {
+    "mim_upper_width": "upper MIM width",
+    "mim_upper_space": "upper MIM spacing on separate bottom plates",
+    "mim_upper_bottom_enclosure": "bottom plate enclosure of the upper MIM",
+    "mim_upper_bottom_space": "upper MIM spacing to an unrelated bottom-plate metal",
+    "mim_upper_cut_enclosure": "upper MIM enclosure of its via",
+    "mim_upper_lower_cut_space": "upper MIM spacing to the lower MIM's via",
+    "mim_stack_side_max": "longest side of either MIM of a stacked unit",
 }
 RULES_THAT_MAY_BE_ZERO = ("poly_contact_marker_enclosure", "poly_contact_marker_width",
                           "poly_contact_implant_space")
@@ -192,6 +208,9 @@ class Kit:
 
     def rule(self, meaning):
         self.require("rules")
+        if meaning in MIM_UPPER_RULES and meaning not in self.rules:
+            raise KitError(f"{self.source}: kit {self.name} has no upper MIM (devices.mim_upper), "
+                           f"so no rule '{meaning}'")
         try:
             return self.rules[meaning].value
         except KeyError:
@@ -206,6 +225,12 @@ class Kit:
         if name not in self.roles:
             raise KitError(f"{self.source}: the code asked for role '{name}', which the loader does not know")
         return self.roles[name]
+
+    @property
+    def mim_upper(self):
+        if "mim_upper" not in self.devices:
+            raise KitError(f"{self.source}: kit {self.name} has no upper MIM (devices.mim_upper)")
+        return self.devices["mim_upper"]
 
     def layer_list(self, device, key):
         if device not in ("nmos", "pmos") or key not in MOS_LAYER_LISTS:
@@ -294,6 +319,14 @@ def load_kit(name, directory=KIT_DIR):
             value = _check_value(source, dotted, _lookup(data, dotted), kind)
             if key in MIM_LAYERS and not value:
                 raise KitError(f"{source}: entry '{dotted}' must name a layer")
+    devices = data["devices"]
+    optional = [device for device in OPTIONAL_DEVICE_KEYS if device in devices]
+    for device in optional:
+        for key, kind in OPTIONAL_DEVICE_KEYS[device].items():
+            dotted = f"devices.{device}.{key}"
+            value = _check_value(source, dotted, _lookup(data, dotted), kind)
+            if key in MIM_LAYERS and not value:
+                raise KitError(f"{source}: entry '{dotted}' must name a layer")
     for device in ("nmos", "pmos"):
         multiplier = data["devices"][device].get("mismatch_multiplier")
         if multiplier is not None and (not isinstance(multiplier, str) or not multiplier.isidentifier()):
@@ -321,7 +354,8 @@ def load_kit(name, directory=KIT_DIR):
                 raise KitError(f"{source}: entry '{dotted}' must be a list of layer names, not {value!r}")
             _check_stated(source, table, key, not value, f"devices.{device}")
             named += [(dotted, item) for item in value]
-    named += [(f"devices.mim.{key}", data["devices"]["mim"][key]) for key in MIM_LAYERS]
+    for device in ["mim"] + optional:
+        named += [(f"devices.{device}.{key}", devices[device][key]) for key in MIM_LAYERS]
 
     roles = {}
     if "roles" not in missing:
@@ -356,6 +390,14 @@ def load_kit(name, directory=KIT_DIR):
             raise KitError(f"{source}: entries 'devices.mim.bottom' and 'devices.mim.top' must be metals of the stacks")
         if conductors.index(mim["top"]) != conductors.index(mim["bottom"]) + 1:
             raise KitError(f"{source}: entry 'devices.mim.top' must be the metal right above 'devices.mim.bottom'")
+        upper = devices.get("mim_upper")
+        if upper is not None:
+            if upper["bottom"] != mim["top"]:
+                raise KitError(f"{source}: entry 'devices.mim_upper.bottom' must be the metal of 'devices.mim.top', "
+                               f"which the stacked MIMs share")
+            if upper["top"] not in conductors or conductors.index(upper["top"]) != conductors.index(upper["bottom"]) + 1:
+                raise KitError(f"{source}: entry 'devices.mim_upper.top' must be the metal right above "
+                               f"'devices.mim_upper.bottom'")
 
     layers = {}
     if "layers" not in missing:
@@ -383,10 +425,13 @@ def load_kit(name, directory=KIT_DIR):
         table = data.get("rules")
         if not isinstance(table, dict):
             raise KitError(f"{source}: missing entry 'rules'")
+        known = dict(RULES)
+        if "mim_upper" in devices:
+            known.update(MIM_UPPER_RULES)
         for key in table:
-            if key not in RULES:
+            if key not in known:
                 raise KitError(f"{source}: entry 'rules.{key}' is not a rule the drawing uses")
-        for key, meaning in RULES.items():
+        for key, meaning in known.items():
             if key not in table:
                 raise KitError(f"{source}: missing entry 'rules.{key}' ({meaning})")
             rules[key] = _check_rule(source, f"rules.{key}", table[key], key in RULES_THAT_MAY_BE_ZERO)

@@ -52,9 +52,14 @@ def read_symbol(symbol_file):
     return pins, prefix.group(1) if prefix else ""
 
 
+def _kit_device(kit, device):
+    """The kit's entry of a device: that of its kind, or the one its parameters name (a second MIM)."""
+    return kit.devices[device.params.get("device", device.kind)]
+
+
 def _device_attributes(device, kit, prefix):
     params = device.params
-    model = kit.devices[device.kind]["model"]
+    model = _kit_device(kit, device)["model"]
     if not model.startswith(prefix):
         raise ValueError(f"device {device.name}: the symbol writes {prefix}@model, "
                          f"which cannot give the kit's model {model}")
@@ -117,7 +122,7 @@ def write_schematic(cell, kit, path):
 
     symbols = kit.path("xschem.symbols")
     for index, device in enumerate(cell.devices):
-        symbol = kit.devices[device.kind]["symbol"]
+        symbol = _kit_device(kit, device)["symbol"]
         pins, prefix = read_symbol(symbols / symbol)
         x = 300 + (index % COLUMNS) * STEP_X
         y = (index // COLUMNS) * STEP_Y

@@ -158,6 +158,19 @@ missing, unreadable, without a capm shape or with more than one top cell is an e
 files are not committed: a transistor row with two MIM units beside it, and the same with one unit
 moved half over the row.
 
+``mim_stack_array`` stacks ``sky130_fd_pr__cap_mim_m3_2`` (cap2m, met4 to met5) over each
+``sky130_fd_pr__cap_mim_m3_1`` unit in one footprint, with met3 and met5 as one terminal and met4 as
+the other. No via3 may lie under cap2m (cap2m.8), so each capm runs 0.68 um past its cap2m on one side
+and is contacted by a row of via3 in that strip. Every layer and rule comes from the kit file's
+``[devices.mim_upper]`` and its ``mim_upper_*`` rules; the 30 um longest side is the limit of Magic's
+device generator for both MIMs, which neither deck states as a rule. The cell ``mim_cint_stack`` holds
+two antiparallel halves of six stacked units each (20 pF a half) and passes signoff's drc, lvs and pex
+(``signoff run signoff/integrator_sky130.toml --only lock,rebuilt,drc,lvs,pex``, 2026-12-23). On
+Magic's extraction, with the devices at the kit's nominal 2.0 fF/um2 and the wiring between the
+terminals added, it holds 3.26 fF per um2 of its box against 1.67 for ``mim_cint`` (1.96 times;
+``tests/test_extraction.py``). Every cap2m lies inside its capm, so the capm.10 check covers the stack.
+The block does not use it yet.
+
 Fit
 ---
 

@@ -16,6 +16,7 @@ PAIRED = {
     "chopper": ([("ap", "an"), ("bp", "bn")], ["vss", "ph1", "ph2"]),
     "input_pair": ([("gp", "gn"), ("dp", "dn")], ["untied_substrate", "tail", "vdd"]),
     "mim_cint": ([("outp", "outn")], ["untied_substrate"]),
+    "mim_cint_stack": ([("outp", "outn")], ["untied_substrate"]),
 }
 
 
@@ -150,3 +151,47 @@ def test_first_chopper_drawing_fails():
     rows = balance(read_extracted(CASE.parent / "chopper_first_drawing.spice"), pairs, others)
     failed = {(row.pair, row.other) for row in rows if not row.passed}
     assert {(("bp", "bn"), "vss"), (("bp", "bn"), "ph1"), (("bp", "bn"), "ph2")} <= failed
+
+
+# capacitance per area of the two C_int cells, as the kit file's comment gives it
+
+MIM_PARAMETERS = Path("/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice")
+DENSITY_FF_UM2 = {"mim_cint": 1.67, "mim_cint_stack": 3.26}
+
+
+def mim_parameter(name):
+    import re
+
+    found = re.search(rf"\.param {name} = \{{([-+0-9.e]+)\+corner_factor\*", MIM_PARAMETERS.read_text())
+    assert found, name
+    return float(found.group(1))
+
+
+def capacitance_per_area(path, gds):
+    """Devices at the model's nominal area capacitance plus Magic's wiring between the terminals, per um2 of box."""
+    import klayout.db as db
+
+    extraction = read_extracted(path)
+    area, grow = mim_parameter("sw_cap_mim_ca") * 1e15, mim_parameter("sw_cap_mim_dw") * 1e6
+    total = 0.0
+    for name, nets, _, parameters in extraction.devices:
+        assert set(nets) == {"outp", "outn"}, (name, nets)
+        values = {key.lower(): spice_number(value) for key, value in (item.split("=") for item in parameters)}
+        total += area * (values["w"] + grow) * (values["l"] + grow)
+    total += extraction.between("outp", "outn") * 1e15
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    return total / (box.width() * box.height())
+
+
+@pytest.mark.parametrize("cell", sorted(DENSITY_FF_UM2))
+def test_capacitance_per_area_of_the_c_int_cells(extracted, cell):
+    found = capacitance_per_area(extracted / f"{cell}.spice", ROOT / "build" / "sky130" / cell / f"{cell}.gds")
+    assert found == pytest.approx(DENSITY_FF_UM2[cell], rel=0.01)
+
+
+def test_stacked_c_int_holds_nearly_twice_the_capacitance_per_area(extracted):
+    single, stacked = (capacitance_per_area(extracted / f"{cell}.spice", ROOT / "build" / "sky130" / cell / f"{cell}.gds")
+                       for cell in ("mim_cint", "mim_cint_stack"))
+    assert stacked / single == pytest.approx(1.96, abs=0.02)

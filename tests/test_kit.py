@@ -74,6 +74,11 @@ def test_unknown_kit_on_the_command_line_writes_nothing(tmp_path, capsys):
     ('end_enclosure = { um = 0.085, rule = "m2.5" }', "metal_stack[0].end_enclosure"),
     ("column_pitch = 0.9", "drawing.column_pitch"),
     ("met3 = [70, 5]", "labels.met3"),
+    ('mim = "cap2m"', "devices.mim_upper.mim"),
+    ('top = "met5"', "devices.mim_upper.top"),
+    ('mim_upper_lower_cut_space = { um = 0.14, rule = "cap2m.8" }', "rules.mim_upper_lower_cut_space"),
+    ('mim_stack_side_max = { um = 30.0, rule = "sky130A.tcl wmax, lmax" }', "rules.mim_stack_side_max"),
+    ("met5 = [72, 16]", "pins.met5"),
 ])
 def test_missing_entry_is_named(kit_copy, old, entry):
     edit(kit_copy, old + "\n", "")
@@ -102,6 +107,10 @@ def test_missing_entry_is_named(kit_copy, old, entry):
     ('diffusion = "diff"', 'diffusion = ""', "roles.diffusion"),
     ('gate = "poly"', 'gate = "poly"\nwell = "nwell"', "roles.well"),
     ('bottom = "met3"', 'bottom = "met2"', "devices.mim.top"),
+    ('bottom = "met4"', 'bottom = "met3"', "devices.mim_upper.bottom"),
+    ('mim = "cap2m"', 'mim = "capm2"', "devices.mim_upper.mim"),
+    ('mim_upper_width = { um = 1.0, rule = "cap2m.1" }', 'mim_upper_width = { um = 0.0, rule = "cap2m.1" }',
+     "rules.mim_upper_width"),
     ("track_pitch = 0.6", "track_pitch = 0", "drawing.track_pitch"),
     ("track_pitch = 0.6", "track_pitch = 0.6\ntrack_space = 0.3", "drawing.track_space"),
 ])
@@ -149,8 +158,24 @@ def test_unknown_rule_or_role_asked_by_the_code_is_named():
         kit.role("npc")
     with pytest.raises(KitError, match="'implant' of 'nfet'"):
         kit.layer_list("nfet", "implant")
-    with pytest.raises(KitError, match="3 metals above the first, not 4"):
-        kit.routing(4)
+    with pytest.raises(KitError, match="4 metals above the first, not 5"):
+        kit.routing(5)
+
+
+def test_kit_without_an_upper_mim_loads_and_names_it_when_asked(kit_copy):
+    text = kit_copy.read_text()
+    start = text.index("[devices.mim_upper]")
+    kit_copy.write_text(text[:start] + text[text.index("[models]"):])
+    with pytest.raises(KitError, match=re.escape("'rules.mim_upper_width' is not a rule the drawing uses")):
+        load_kit("sky130", kit_copy.parent)
+    text = kit_copy.read_text()
+    kit_copy.write_text("\n".join(line for line in text.splitlines()
+                                  if not line.startswith(("mim_upper_", "mim_stack_"))) + "\n")
+    kit = load_kit("sky130", kit_copy.parent)
+    with pytest.raises(KitError, match=re.escape("has no upper MIM (devices.mim_upper), so no rule 'mim_upper_width'")):
+        kit.rule("mim_upper_width")
+    with pytest.raises(KitError, match=re.escape("has no upper MIM (devices.mim_upper)")):
+        kit.mim_upper
 
 
 def test_sg13g2_loads_its_roles_without_drawing_rules():

@@ -37,7 +37,7 @@ def test_netlist_of_example_cell(tmp_path, name):
     for device in cell.devices:
         nets, model, values = lines["X" + device.name]
         assert nets == list(device.pins.values())
-        assert model == KIT.devices[device.kind]["model"]
+        assert model == KIT.devices[device.params.get("device", device.kind)]["model"]
         assert float(values["W"]) == pytest.approx(device.params["W"])
         assert float(values["L"]) == pytest.approx(device.params["L"])
         count = device.params["MF"] if device.kind == "mim" else device.params["mult"]

@@ -1,3 +1,4 @@
+from ..layout.primitives import mim_stack_check, mim_stack_strip
 from ..netlist import Cell, Device
 
 # hand estimates until the sizer exists: one ngspice operating point of the kit's pfet at
@@ -6,6 +7,8 @@ INPUT_PAIR = {"finger_w": 16.0, "l": 4.0, "fingers": 16}
 CHOPPER_SWITCH = {"finger_w": 2.0, "l": 0.5}
 CINT_HALF_PF = 10.0
 CINT_UNITS_PER_HALF = 6
+# twice the single MIM's half in the same number of units
+CINT_STACK_HALF_PF = 20.0
 
 
 def mos_params(finger_w, l, fingers):
@@ -72,5 +75,40 @@ def mim_cint(kit):
     ).check()
 
 
+def mim_stack_side(kit, capacitance_pf, units):
+    """Side of the upper MIM of a stacked unit whose units add up to the capacitance, both MIMs counted.
+
+    The lower MIM is as wide and runs past the upper one by the strip of its vias.
+    """
+    lower, upper = kit.devices["mim"], kit.mim_upper
+    strip = mim_stack_strip(kit)
+    area = lower["density_ff_um2"] + upper["density_ff_um2"]
+    edge = lower["density_ff_um2"] * strip + 4 * lower["perimeter_ff_um"] + 4 * upper["perimeter_ff_um"]
+    constant = 2 * lower["perimeter_ff_um"] * strip - capacitance_pf * 1000.0 / units
+    side = kit.snap((-edge + (edge * edge - 4 * area * constant) ** 0.5) / (2 * area))
+    mim_stack_check(kit, side)
+    return side
+
+
+def mim_cint_stack(kit):
+    side = mim_stack_side(kit, CINT_STACK_HALF_PF, CINT_UNITS_PER_HALF)
+    lower = {"W": side, "L": round(side + mim_stack_strip(kit), 6), "MF": CINT_UNITS_PER_HALF}
+    upper = {"W": side, "L": side, "MF": CINT_UNITS_PER_HALF, "device": "mim_upper"}
+    # in each half the middle metal is one plate and the outer metals the other
+    return Cell(
+        name="mim_cint_stack",
+        ports=[("outp", "inout"), ("outn", "inout")],
+        devices=[
+            Device("CA1", "mim", {"c0": "outp", "c1": "outn"}, dict(lower)),
+            Device("CA2", "mim", {"c0": "outn", "c1": "outp"}, dict(upper)),
+            Device("CB1", "mim", {"c0": "outn", "c1": "outp"}, dict(lower)),
+            Device("CB2", "mim", {"c0": "outp", "c1": "outn"}, dict(upper)),
+        ],
+    ).check()
+
+
 def cells(kit):
-    return {"input_pair": input_pair(), "chopper": chopper(), "mim_cint": mim_cint(kit)}
+    found = {"input_pair": input_pair(), "chopper": chopper(), "mim_cint": mim_cint(kit)}
+    if "mim_upper" in kit.devices:
+        found["mim_cint_stack"] = mim_cint_stack(kit)
+    return found

@@ -4,7 +4,8 @@ import klayout.db as kdb
 
 from ..blocks import integrator
 from .canvas import Canvas, new_layout
-from .primitives import Row, cc_pattern, guard_ring, mim_array, mos_row, pair_row, ring_width, route, tap_stripe, tie
+from .primitives import (Row, cc_pattern, guard_ring, mim_array, mim_stack_array, mos_row, pair_row, ring_width, route,
+                         tap_stripe, tie)
 
 
 def channel(nets, start, step):
@@ -206,4 +207,34 @@ def mim_cint(kit, name="mim_cint"):
     return layout, {"pattern": pattern}
 
 
-BUILDERS = {"input_pair": input_pair, "chopper": chopper, "mim_cint": mim_cint}
+def mim_cint_stack(kit, name="mim_cint_stack"):
+    cell_net = integrator.mim_cint_stack(kit)
+    lower = [device for device in cell_net.devices if "device" not in device.params]
+    upper = [device for device in cell_net.devices if device.params.get("device") == "mim_upper"]
+    if len(lower) != 2 or len(upper) != 2:
+        raise ValueError(f"cell {name}: a stacked capacitor is two halves of a lower and an upper MIM")
+
+    # a half's upper MIM sits on the plates of its lower one, the other way round
+    nets = {}
+    for letter, device in zip("AB", lower):
+        outer, middle = device.pins["c1"], device.pins["c0"]
+        partner = [other for other in upper if (other.pins["c0"], other.pins["c1"]) == (outer, middle)]
+        if not partner or partner[0].params["MF"] != device.params["MF"]:
+            raise ValueError(f"cell {name}: {device.name} has no upper MIM of its units on {outer} over {middle}")
+        nets[letter] = (outer, middle)
+    side = upper[0].params["W"]
+    layout = new_layout()
+    top = layout.create_cell(name)
+    canvas = Canvas(kit, layout, top)
+    # the same interleaving of the halves as mim_cint
+    columns = 4
+    rows = 2 * lower[0].params["MF"] // columns
+    pattern = [["A" if (column % 4 in (0, 3)) != (row % 2 == 1) else "B" for column in range(columns)]
+               for row in range(rows)]
+    spines = mim_stack_array(canvas, pattern, side, nets, 0.0, 0.0)
+    for net, box in spines.items():
+        _pin(canvas, kit.mim_upper["top"], net, box)
+    return layout, {"pattern": pattern, "nets": nets}
+
+
+BUILDERS = {"input_pair": input_pair, "chopper": chopper, "mim_cint": mim_cint, "mim_cint_stack": mim_cint_stack}

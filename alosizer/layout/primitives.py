@@ -483,3 +483,151 @@ def mim_array(canvas, pattern, side, nets, x0, y0):
     for net, (sx1, sx2) in spines.items():
         boxes[net] = canvas.box(top_metal, sx1, y0, sx2, y0 + height)
     return boxes
+
+
+def mim_stack_strip(kit):
+    """How far the lower MIM of a stacked unit runs past the upper one, for the row of its vias."""
+    extra = kit.choice("mim_margin")
+    joint = kit.level(kit.devices["mim"]["top"])
+    return kit.snap_up(kit.rule("mim_upper_lower_cut_space") + kit.rule("mim_cut_size")
+                       + max(kit.rule("mim_cut_enclosure"), joint.enclosure) + extra)
+
+
+def mim_stack_check(kit, side):
+    """Refuse a stacked unit whose upper MIM side is below either MIM's width or whose lower MIM is too long."""
+    widest = max(("mim_width", "mim_upper_width"), key=kit.rule)
+    if side < kit.rule(widest):
+        raise ValueError(f"a stacked MIM unit of {side} um is below the kit's {kit.rule(widest)} um "
+                         f"({kit.rule_name(widest)})")
+    longest = round(side + mim_stack_strip(kit), 6)
+    limit = kit.rule("mim_stack_side_max")
+    if longest > limit + 1e-9:
+        raise ValueError(f"a stacked MIM unit of {side} um has a lower MIM {longest} um long, over the kit's "
+                         f"{limit} um ({kit.rule_name('mim_stack_side_max')})")
+    return longest
+
+
+def mim_stack_array(canvas, pattern, side, nets, x0, y0):
+    """Stacked MIM units in rows; pattern holds 'A' or 'B' per unit, nets maps each to (outer, middle).
+
+    A unit is the upper MIM over the lower one in one footprint: the lower MIM's bottom plate and the
+    upper MIM's top metal are the outer net, the metal between them the middle net. The lower MIM runs
+    past the upper one on the side of its middle net's channel, where its vias lie. Each channel holds
+    one net on all three metals, joined at that net's spine on the top metal. Returns the spines.
+    """
+    kit = canvas.kit
+    longest = mim_stack_check(kit, side)
+    lower, upper = kit.devices["mim"], kit.mim_upper
+    bottom_metal, middle_metal, top_metal = lower["bottom"], lower["top"], upper["top"]
+    lower_joint, upper_joint = kit.level(middle_metal), kit.level(top_metal)
+    extra = kit.choice("mim_margin")
+    enclose = max(kit.rule("mim_bottom_enclosure"), kit.rule("mim_upper_bottom_enclosure"))
+    clear = max(kit.rule("mim_bottom_space"), kit.rule("mim_upper_bottom_space"))
+    top_space = upper_joint.space
+    strip = longest - side
+    bus = kit.choice("mim_bus_width")
+    top_bus = kit.snap_up(max(bus, upper_joint.width, upper_joint.cut_size + 2 * upper_joint.enclosure))
+    spine = max(kit.choice("mim_spine_width"), top_bus)
+    tab = kit.choice("mim_tab_width")
+    overlap = kit.choice("mim_tab_overlap")
+
+    # a channel's bus must clear the plates of the other net on every metal
+    plate_gap = max(clear - enclose, kit.rule("mim_space"), kit.rule("mim_upper_space"))
+    channel = kit.snap_up(max(2 * plate_gap + bus, 2 * (top_space - enclose - strip) + top_bus))
+    gap = kit.snap_up(max(clear, top_space - 2 * enclose) + extra)
+    margin = kit.snap_up(max(clear, top_space - enclose) + extra)
+    end_space = kit.snap_up(max(top_space, plate_gap) + extra)
+    plate_x = side + 2 * enclose
+    plate_y = longest + 2 * enclose
+    pitch_x = plate_x + gap
+    pitch_y = plate_y + channel
+    columns = len(pattern[0])
+    rows = len(pattern)
+    left_spine = (x0, x0 + spine)
+    first_x = x0 + spine + margin
+    last_x = first_x + (columns - 1) * pitch_x + plate_x
+    right_spine = (last_x + margin, last_x + margin + spine)
+    first_net, second_net = nets["A"]
+    channel_nets = [first_net if index % 2 == 0 else second_net for index in range(rows + 1)]
+
+    def channel_y(index):
+        return y0 + top_bus / 2 + index * pitch_y
+
+    lower_cut = kit.rule("mim_cut_size")
+    lower_gap = kit.rule("mim_upper_lower_cut_space") + extra / 2
+    lower_inner = max(kit.rule("mim_cut_enclosure"), lower_joint.enclosure) + extra / 2
+    upper_inner = max(kit.rule("mim_upper_cut_enclosure"), upper_joint.enclosure) + extra / 2
+    upper_gap = max(upper_joint.cut_space, kit.choice("mim_cut_gap"))
+    for row_index, row in enumerate(pattern):
+        below, above = channel_nets[row_index], channel_nets[row_index + 1]
+        plate_bottom = channel_y(row_index) + channel / 2
+        plate_top = plate_bottom + plate_y
+        for column_index, unit in enumerate(row):
+            outer, middle = nets[unit]
+            if {outer, middle} != {below, above}:
+                raise ValueError(f"unit {unit} on {outer} and {middle} has no channel of its own between "
+                                 f"{below} and {above}")
+            strip_up = middle == above
+            px = first_x + column_index * pitch_x
+            for metal in (bottom_metal, middle_metal):
+                canvas.box(metal, px, plate_bottom, px + plate_x, plate_top)
+            x1, x2 = px + enclose, px + enclose + side
+            canvas.box(lower["mim"], x1, plate_bottom + enclose, x2, plate_top - enclose)
+            if strip_up:
+                y1 = plate_bottom + enclose
+                cut_y = y1 + side + lower_gap
+            else:
+                y1 = plate_top - enclose - side
+                cut_y = y1 - lower_gap - lower_cut
+            y2 = y1 + side
+
+            # lower MIM's vias along its free edge, none under the upper MIM
+            canvas.cuts(lower["cut"], x1 + lower_inner, cut_y, x2 - lower_inner, cut_y + lower_cut,
+                        lower_cut, kit.choice("mim_cut_gap"))
+            canvas.box(upper["mim"], x1, y1, x2, y2)
+            canvas.cuts(upper["cut"], x1 + upper_inner, y1 + upper_inner, x2 - upper_inner, y2 - upper_inner,
+                        upper_joint.cut_size, upper_gap)
+
+            # the top metal reaches its channel over the unit's whole width, because a tab would leave
+            # notches beside it narrower than the top metal's spacing
+            mid = px + plate_x / 2
+            if strip_up:
+                outer_y, middle_y = channel_y(row_index), channel_y(row_index + 1)
+                canvas.box(top_metal, x1, outer_y, x2, y2)
+                canvas.box(bottom_metal, mid - tab / 2, outer_y, mid + tab / 2, plate_bottom + overlap)
+                canvas.box(middle_metal, mid - tab / 2, plate_top - overlap, mid + tab / 2, middle_y)
+            else:
+                outer_y, middle_y = channel_y(row_index + 1), channel_y(row_index)
+                canvas.box(top_metal, x1, y1, x2, outer_y)
+                canvas.box(bottom_metal, mid - tab / 2, plate_top - overlap, mid + tab / 2, outer_y)
+                canvas.box(middle_metal, mid - tab / 2, middle_y, mid + tab / 2, plate_bottom + overlap)
+
+    spines = {first_net: left_spine, second_net: right_spine}
+    height = rows * pitch_y + top_bus
+    window = lower_joint.cut_size + 2 * lower_joint.below_end_enclosure
+    for index, net in enumerate(channel_nets):
+        yc = channel_y(index)
+        own = spines[net]
+        other = spines[second_net if net == first_net else first_net]
+        if own[0] < other[0]:
+            outside, inside, far = own[0], own[1], other[0] - end_space
+            joint_x = inside + lower_joint.below_end_enclosure
+        else:
+            outside, inside, far = own[1], own[0], other[1] + end_space
+            joint_x = inside - lower_joint.below_end_enclosure - window
+        canvas.box(top_metal, outside, yc - top_bus / 2, far, yc + top_bus / 2)
+        canvas.box(middle_metal, outside, yc - bus / 2, far, yc + bus / 2)
+        canvas.box(bottom_metal, inside, yc - bus / 2, far, yc + bus / 2)
+
+        # each bus meets the top metal under its own spine and the bottom metal beside it
+        canvas.box(middle_metal, own[0], yc - top_bus / 2, own[1], yc + top_bus / 2)
+        inset = max(upper_joint.below_enclosure, upper_joint.enclosure)
+        canvas.cuts(upper_joint.cut, own[0] + inset, yc - top_bus / 2 + inset, own[1] - inset,
+                    yc + top_bus / 2 - inset, upper_joint.cut_size, upper_joint.cut_space)
+        edge = lower_joint.below_end_enclosure
+        canvas.cuts(lower_joint.cut, joint_x, yc - bus / 2 + edge, joint_x + window, yc + bus / 2 - edge,
+                    lower_joint.cut_size, lower_joint.cut_space)
+    boxes = {}
+    for net, (sx1, sx2) in spines.items():
+        boxes[net] = canvas.box(top_metal, sx1, y0, sx2, y0 + height)
+    return boxes

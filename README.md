@@ -2,15 +2,16 @@
 
 alosizer sizes and lays out the thermopile readout of a second-order thermal sigma-delta wind sensor: a chopped OTA-C integrator and a quantizer, on SKY130 (1.8 V) and IHP SG13G2 (1.2 V). From the locked specification and a kit file it writes, for each cell, an xschem schematic with device sizes, its xschem netlist, and a layout drawn with klayout.db from the tool's own primitives (MOS with dummies, common-centroid pair, guard ring, MIM capacitor).
 
-The SKY130 integrator, `chopper_integrator`, is sized, drawn as a schematic with its benches, and laid out whole as one cell that passes DRC, LVS and extraction (`doc/integrator.rst`, `doc/layout.rst`, `doc/offset_study.rst`, `views/sky130/chopper_integrator.md`, and the floorplan picture `views/sky130/chopper_integrator.png`). Its rows are measured on the schematic and on the extracted netlist at the four corners of the locked file; the block is 68211 um2, over the 50000 um2 of the area row. Three earlier cells are drawn and signed off on their own, each inside its own guard ring:
+The SKY130 integrator, `chopper_integrator`, is sized, drawn as a schematic with its benches, and laid out whole as one cell that passes DRC, LVS and extraction (`doc/integrator.rst`, `doc/layout.rst`, `doc/offset_study.rst`, `views/sky130/chopper_integrator.md`, and the floorplan picture `views/sky130/chopper_integrator.png`). Its rows are measured on the schematic and on the extracted netlist at the four corners of the locked file; the block is 66461 um2, over the 50000 um2 of the area row. Four cells are drawn and signed off on their own, each inside its own guard ring:
 
 | Cell | Contents | Size |
 |---|---|---|
 | `input_pair` | PMOS common-centroid pair, drawn as a half and its 180 degree turn, in an n-well ring with an n-tap strip between the rows | 16 fingers of 16 um by 4 um a side |
 | `chopper` | four NMOS switches in two strips, with dummies, in a substrate ring | 2 um by 0.5 um each |
 | `mim_cint` | two antiparallel halves of `sky130_fd_pr__cap_mim_m3_1`, six units of 28.68 um each, interleaved | 10 pF a half |
+| `mim_cint_stack` | the same with `sky130_fd_pr__cap_mim_m3_2` stacked over each unit (met3 and met5 one terminal, met4 the other), each capm contacted at its edge so that no via3 lies under cap2m | 20 pF a half, 3.26 fF per um2 of box against 1.67 |
 
-The three cells keep their first hand sizes; the integrator's own sizes come from the sizer.
+The first three cells keep their first hand sizes, and the stacked C_int cell is the integrating-rate study's capacitor; the integrator's own sizes come from the sizer.
 
 ## Commands
 
