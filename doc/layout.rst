@@ -210,13 +210,15 @@ extraction (``parasitics = "c"``), and the benches ``ac``, ``noise``, ``swing``,
 ``other_kit_table``; ``make signoff-release`` adds the two offset faults, ``half_input_pair`` and
 ``swapped_chopper_phases``, which run only with ``--release`` (Run times).
 
-The release run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml --release
--v``, in a clean clone of the design with the transient swing bench, 1189 s; verdict FAIL, because the
-pending list of that clone still held the swing row, which the run found met, and two faults survive,
-as ``doc/offset_study.rst``, Planted faults, says): DRC, LVS and extraction pass on the block and the
-three cells, the faults check catches ``swapped_chopper_phases`` and not ``half_input_pair`` or
-``other_kit_table``, the block's area is 68211 um2 (over the 50000 um2 row, pending), and on the
-extracted netlist:
+The release run of 2026-12-23 (``taskset -c 4-7 signoff run signoff/integrator_sky130.toml --release
+-v``, in a clean clone of 9ae538f beside a copy of the shared folder, 35 min on four cores, of which
+spec 574 s and faults 1445 s; verdict FAIL, as a release run must be while rows are pending): DRC, LVS and
+extraction pass on the block and the three cells, the faults check catches ``swapped_chopper_phases``
+(-3123 uV) and not ``half_input_pair`` (1.36 uV) or ``other_kit_table`` (98.99 to 99.87 dB), as
+``doc/offset_study.rst``, Planted faults, says, and the block's area is 66461 um2 (over the 50000 um2 row,
+pending). This is the design with the repairs of the third review: the cascode-mismatch term mended (nmos
+cascodes of 15 fingers a side instead of 62), the tables read in log(ID/W) in the kit's simulator mode,
+and the noise row read in the band after chopping. On the extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -228,40 +230,48 @@ extracted netlist:
      - ff, 50 C, 1.98 V
      - Limit
    * - ``ac.gain_db``
-     - 100.74
-     - 99.05
-     - 99.73
-     - 100.72
+     - 100.62
+     - 97.69
+     - 99.20
+     - 100.65
      - at least 70
-   * - ``noise.white_nv``
-     - 33.77
-     - 26.01
-     - 36.98
-     - 36.26
+   * - ``noise.white_nv`` (in band after chopping)
+     - 60.90
+     - 50.45
+     - 64.40
+     - 63.42
      - at most 40
+   * - ``noise.floor_nv`` (static floor, printed)
+     - 33.76
+     - 26.00
+     - 36.97
+     - 36.25
+     -
    * - ``swing.vpp``
-     - 1.105
-     - 1.026
-     - 0.869
-     - 1.171
+     - 1.127
+     - 1.054
+     - 0.907
+     - 1.199
      - at least 0.8
    * - ``supply.idd_ua``
-     - 24.57
-     - 24.11
-     - 24.59
-     - 24.75
+     - 25.06
+     - 24.60
+     - 25.09
+     - 25.25
      - at most 60
    * - ``offset.vos_uv``, abs(mean) + 3 sigma of 40 samples
-     - 0.71
+     - 1.78
      -
      -
      -
      - within 10
 
-Every row but the area is met. On the schematic (``make measured``, 2026-12-22) the swing reads 1.124,
-1.042, 0.896 and 1.197 V. The stretch rows: CMRR met (83.4 dB at worst), PSRR missed in one of 40
-samples (76.5 dB). The full run of 2026-12-22 before it, with the DC swing sweep, read the same gain,
-noise, supply and offset and no swing (its sweeps passed signoff's 30 minutes).
+The noise row and the area are missed and pending; every other row is met. On the schematic (``make
+measured``, 2026-12-23) the swing reads 1.130, 1.055, 0.909 and 1.204 V. The stretch rows: CMRR met
+(87.0 dB at worst), PSRR met (80.2 dB at worst) over 40 samples. The release run of 2026-12-22, on the
+design before the repairs, read the gain at 99.05 to 100.74 dB, the static noise floor at 26.0 to
+37.0 nV/rtHz (then the row's figure), the swing at 0.869 to 1.171 V, the supply at 24.1 to 24.8 uA and
+the offset at 0.71 uV, with the area at 68211 um2.
 
 Why not rc
 ~~~~~~~~~~

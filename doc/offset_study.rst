@@ -311,6 +311,12 @@ by ``clk`` and its one-inverter complement) and the bench's earlier form.
      - -0.070
      - 1.182
      - 3.62
+   * - ``signoff run signoff/integrator_sky130.toml --release`` of 2026-12-23, the extracted netlist
+       (``parasitics = "c"``) of the repaired design
+     - 40
+     - 0.236
+     - 0.515
+     - 1.78
    * - ``signoff run signoff/integrator_sky130.toml`` (the full run of 2026-12-22, and the release run of the same day with the same figures): the extracted
        netlist (``parasitics = "c"``)
      - 40
@@ -443,48 +449,56 @@ offset row, each by its 40 transient runs on the extracted netlist, so their ent
 ``release = true`` and run only with ``signoff run --release`` (Run time below); the bench test
 ``test_swapped_output_phases_print_the_clamp`` (``tests/test_offset.py``) runs the output choppers'
 phases swapped on the schematic without mismatch in every pytest, and reads the clamp. All three were judged
-in the release run of 2026-12-22 (``taskset -c 2-7 signoff run signoff/integrator_sky130.toml --release
--v`` in a clean clone of the design with the transient swing bench, 1189 s, verdict FAIL because the
-pending list then still held the swing row and because two faults survive; the faults check took 824 s):
+in the release run of 2026-12-23 (``taskset -c 4-7 signoff run signoff/integrator_sky130.toml --release
+-v`` in a clean clone of 9ae538f, the design with the repairs of the third review; its faults check took
+1445 s on four cores) and in that of 2026-12-22 on the design before the repairs (``taskset -c 2-7``,
+1189 s, its faults check 824 s):
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Must fail
-     - Seen in the release run
+     - Release run of 2026-12-23
+     - Release run of 2026-12-22
    * - ``swapped_chopper_phases``
      - ``spec:offset``
-     - caught: every one of the 40 samples runs into the bench's 1 mV clamp with one sign or the other,
-       and the row reads 3038 uV (abs(mean) + 3 sigma)
+     - caught: the row reads -3123 and 2923 uV at mean -/+ 3 sigma, the samples in the bench's 1 mV clamp
+       with one sign or the other
+     - caught: 3038 uV (abs(mean) + 3 sigma)
    * - ``half_input_pair``
      - ``spec:offset``
-     - survives: the row reads 0.99 uV (mean 0.143 uV, sigma 0.282 uV) against 0.71 uV (mean 0.061 uV,
-       sigma 0.218 uV) without the fault, under the 10 uV row
+     - survives: 1.36 uV (mean 0.096 uV, sigma 0.422 uV) against 1.78 uV (mean 0.236 uV, sigma 0.515 uV)
+       without the fault, under the 10 uV row
+     - survives: 0.99 uV (mean 0.143 uV, sigma 0.282 uV) against 0.71 uV (mean 0.061 uV, sigma 0.218 uV)
    * - ``other_kit_table``
      - ``spec:gain``
-     - survives: the sizer writes its design from the SG13G2 tables (it lists that the tables are
-       SG13G2's and that lookups past their grid were taken at its edge), the generator lays it out
-       (``cascode_n`` 10 x 505 fingers), and the extracted gain reads 94.84, 95.40, 94.19 and 94.60 dB at
-       tt, ss, ff 1.62 V and ff 1.98 V, against 99.05 to 100.74 dB without the fault and the 70 dB row
+     - survives: the patched sizer writes its design from the SG13G2 tables (``cascode_n`` 93 fingers
+       against 15, the pair 30 against 50), the generator lays it out, and the extracted gain reads
+       98.99 to 99.87 dB over the four corners, against 97.69 to 100.65 dB without the fault
+     - survives: ``cascode_n`` 505 fingers against 62, 94.19 to 95.40 dB against 99.05 to 100.74 dB
 
-Halving the input pair raises the sizer's raw offset sigma from 0.578 mV to 0.61 mV only, because the
-sinks and loads dominate it, and the raw offset is chopped away in any case (a 1 mV source behind the
-input chopper moved the reading by 0.001 uV). The residual terms do not involve the pair's area, so the
-fault cannot fail the row on this design, as the design review expected (finding R8); the 29 % rise of
-the residual's sigma was not traced to a term (the pair's narrower fingers change its gate and overlap
-capacitance, which the input chopper's charge terms see, but no term was run on its own with the fault).
+In the run of 2026-12-23 the halved pair reads under the clean design; both are draws of 40 samples whose
+sigma has a spread of about 11 % (a sigma from 40 samples), and the residual terms do not involve the pair's
+area, so the difference says nothing about the pair.
+
+Halving the input pair raises the sizer's raw offset sigma from 0.578 mV to 0.61 mV only (design before
+the repairs), because the sinks and loads dominate it, and the raw offset is chopped away in any case (a
+1 mV source behind the input chopper moved the reading by 0.001 uV). The residual terms do not involve the
+pair's area, so the fault cannot fail the row on this design, as the design review expected (finding R8);
+the 29 % rise of the residual's sigma in the run of 2026-12-22, and the 18 % fall in that of 2026-12-23,
+were not traced to a term (no term was run on its own with the fault).
 
 The product refuses a table made for another kit, with a message that names both kits; the patch of
 ``other_kit_table`` removes that refusal and carries whatever the sizer needs to read a foreign grid (the
 reading at the grid's edge and the note in the sizing report), so none of it is product code.
 
-The other kit's tables make the sizer predict 77.3 to 89.4 dB over the four corners (``alosizer build``
-with the patch applied in a copy, 2026-12-22), over the 70 dB row, as finding R7 expected for SKY130.
-On SKY130's models the design that it writes reads 94.19 to 95.40 dB, 3.7 to 6.1 dB under the design
-without the fault: the SG13G2 tables predict less gain for this design than SKY130's models give it, and
-the row's lower limit lies about 29 dB under the design's gain, so sizes moved by the difference between
-the two kits' tables do not reach it. The design is not weakened to catch it, and the row
+The other kit's tables make the sizer predict 66.8 to 89.2 dB over the four corners on the repaired
+design (its sizer with the patch applied in a copy, 2026-12-23; 77.3 to 89.4 dB before the repairs), but
+on SKY130's models the design that it writes reads 98.99 to 99.87 dB, about the design without the fault:
+the SG13G2 tables predict less gain for this design than SKY130's models give it, and the row's lower
+limit lies about 28 dB under the design's gain, so sizes moved by the difference between the two kits'
+tables do not reach it. The design is not weakened to catch it, and the row
 ``integrator_sky130:faults:other_kit_table`` stays in ``signoff/pending`` with these figures.
 ``half_input_pair`` stays there too, under the project's key
 ``alosizer:faults:integrator_sky130/half_input_pair`` with a reason that starts with 'tool:': in a run
@@ -519,5 +533,6 @@ Open points
 
 - The isolated terms above were run with the bench's earlier form, the first divider, the schematic
   without ``mult=`` and the project's harness without the kit's mode; they were not run again.
-- The extracted rows, the release run's faults and the run times below are of the design before the
-  repairs of 2026-12-23 (nmos cascodes of 62 fingers, pmos cascodes of 3), until the next signoff run.
+- The run times above are of the design before the repairs (nmos cascodes of 62 fingers, pmos cascodes
+  of 3); the release run of 2026-12-23 on the repaired design took 574 s for its spec check and 1445 s
+  for its faults on four cores, and was not timed on two.
