@@ -28,13 +28,12 @@ Files
        of the study and of the rows
      - the loop model
 
-The integrator file is the one source of the integrator's figures, so the figures studied are the
-figures built. The SKY130 file holds the built block's figures after extraction, and ``source`` names
-the signoff runs that measured them: ``signoff run signoff/integrator_sky130.toml --release`` of
-2026-12-22 for the gain, swing and residual offset, and ``signoff sim signoff/integrator_sky130.toml
-noise --samples 0`` on the extracted netlist of 2026-12-23 for the noise. SG13G2 has no block yet, so
-its figures are the plan's budget (Chopped integrator, Budgets) and ``source`` says "plan budget, not
-measured".
+The integrator file is the one source of the integrator's figures, so the figures studied are the figures
+built. The SKY130 file holds the built block's figures after extraction, and ``source`` names the signoff
+run that measured the gain, swing, residual offset and noise: ``signoff run
+signoff/integrator_sky130.toml --release`` of 2026-12-23 on a clean clone of commit 9ae538f. SG13G2 has
+no block yet, so its figures are the plan's budget (Chopped integrator, Budgets) and ``source`` says
+"plan budget, not measured".
 
 .. list-table::
    :header-rows: 1
@@ -72,15 +71,15 @@ measured".
      - 1
      - attenuation N of the integrating current, a whole number
    * - ``gain_db``
-     - 99.05
+     - 97.69
      - 78
      - DC gain the loop runs with, lowest corner (dB)
    * - ``swing_vpp``
-     - 0.869
+     - 0.907
      - 0.85
      - differential swing, lowest corner (V)
    * - ``white_nv``
-     - 64.42
+     - 64.40
      - 30
      - input density in the band after chopping, highest corner (nV/rtHz)
    * - ``flicker_corner_hz``
@@ -88,20 +87,21 @@ measured".
      - 0.1
      - corner of the residual baseband flicker after chopping, assumed (Hz)
    * - ``offset_uv``
-     - 0.71
+     - 1.78
      - 5
      - residual input offset, abs(mean) + 3 sigma (uV)
    * - ``raw_offset_mv``
-     - 1.73
+     - 1.80
      - 3
      - raw input offset before chopping, 3 sigma (mV)
 
-Of the SKY130 figures, the gain (99.05 to 100.74 dB over the four corners), the swing (0.869 to
-1.171 V), the residual offset (40 samples) and the noise are measured after extraction. The noise is the
-noise bench's ``white_nv``, the static spectrum folded over the odd harmonics of the 4096 Hz chopper:
-60.91, 50.46, 64.42 and 63.44 nV/rtHz at tt_27_1v80, ss_m40_1v62, ff_50_1v62 and ff_50_1v98, over a
-static floor of 33.77, 26.01, 36.98 and 36.26 nV/rtHz. Both transconductances and the raw offset are
-the sizer's predictions (``alosizer.flow.size_integrator`` at commit 9f124dd, and
+Of the SKY130 figures, the gain (97.69 to 100.65 dB over the four corners), the swing (0.907 to
+1.199 V), the residual offset (40 samples, mean 0.236 uV and sigma 0.515 uV) and the noise are measured
+after extraction in that release run. The noise is the noise bench's ``white_nv``, the static spectrum
+folded over the odd harmonics of the 4096 Hz chopper: 60.90, 50.45, 64.40 and 63.42 nV/rtHz at
+tt_27_1v80, ss_m40_1v62, ff_50_1v62 and ff_50_1v98, over a static floor of 33.76, 26.00, 36.97 and
+36.25 nV/rtHz. Both transconductances and the raw offset are the sizer's predictions
+(``alosizer.flow.size_integrator`` at commit 9ae538f, and
 ``views/sky130/chopper_integrator.md``). The MIM ratio is worked from the kit's cap_low corner
 (1.778 fF/um2 and 0.03 fF/um against 2.00 fF/um2 and 0.19 fF/um) on the drawn units of C_int and of
 the grounded capacitors. The flicker corner is assumed, and nothing measures it yet.
@@ -120,7 +120,8 @@ output therefore moves at gm_in / (2 N (C_int + C_grounded / 2)) per volt of dif
 The loop runs every block at its fastest crossing, where the pair's gm/ID is highest at its fixed bias
 current (ss, -40 C) and every MIM is at its low corner, with the gain and the swing of their lowest
 corners. These need not be one corner (the SKY130 block's lowest swing is at ff_50_1v62), so the
-combination is the pessimistic one. The report prints the rate it ran and the figures it came from.
+combination is the pessimistic one. The report prints the rate it ran and the figures it came from, and
+the table gives the rates printed by the runs of 2026-12-23 (Runs, below).
 
 .. list-table::
    :header-rows: 1
@@ -305,9 +306,9 @@ loop's peak (96.6 Hz in the first-order run below) is the peak of its quasi-line
 the loop gain with K in it comes closest to -1, so it is set by K and thereby by the 64 uV noise, not by
 the ladder's -180 degree point. The -90 degree point is the second-order tone only for an ideal
 integrator. With the integrator's real pole the quasi-linear loop reaches -180 degrees at 25.2 Hz for
-the thesis's integrator, 27.0 Hz for the built SKY130 block and 43.0 Hz for the SG13G2 budget. The
-unclamped runs' tones lie within 6 % of those figures (23.8, 25.6 and 41.2 Hz), and the clamp raises
-the tone to 47.6 Hz on SKY130 and 49.6 Hz on SG13G2.
+the thesis's integrator, 27.5 Hz for the built SKY130 block and 43.0 Hz for the SG13G2 budget (runs of
+2026-12-23, under Runs). The unclamped runs' tones lie within 6 % of those figures (23.8, 26.0 and
+41.2 Hz), and the clamp raises the tone of the design runs to 47.1 Hz on SKY130 and 49.6 Hz on SG13G2.
 
 Integrator and model
 --------------------
@@ -317,7 +318,8 @@ Its input noise in the band after chopping, its residual flicker noise and its r
 voltage in series with the thermopile. Its output is clamped at the swing less the triangular ripple
 that the chopped raw offset leaves on it, rate V_os,raw / f_s peak to peak, because each chopper half
 period lasts one clock period. The quantizer samples in the middle of each half period, where the ripple
-crosses its mean, so the ripple takes swing but adds no error.
+crosses its mean, so the ripple takes swing but adds no error. The runs of 2026-12-23 (Runs, below)
+clamp as follows.
 
 .. list-table::
    :header-rows: 1
@@ -326,10 +328,10 @@ crosses its mean, so the ripple takes swing but adds no error.
      - SKY130
      - SG13G2
    * - ripple of the raw offset at the fastest crossing
-     - 0.259 Vpp (1.73 mV)
+     - 0.270 Vpp (1.80 mV)
      - 0.336 Vpp (3 mV)
    * - clamp
-     - +-0.305 V
+     - +-0.319 V
      - +-0.257 V
 
 At gm_in 50 uS and 50 pF, 3 mV of raw offset leaves 0.183 Vpp, as the plan's Budgets section gives. An
@@ -366,10 +368,12 @@ at the modulator output, in dB of full scale.
 Runs
 ----
 
-Made by ``.venv/bin/python -m alosizer loop --kit sky130`` and ``.venv/bin/python -m alosizer loop --kit
-sg13g2`` (2026-12-23). Each run has 8 seeds by 9 inputs of 262144 periods. The reproduction and
-first-order runs are the same on both kits. Noise figures are the mean of the runs, then the lowest and
-the highest run.
+The SKY130 runs were made by ``.venv/bin/python -m alosizer loop --kit sky130 --study`` (2026-12-23,
+study and runs together) on the block's figures of ``signoff run signoff/integrator_sky130.toml
+--release`` of 2026-12-23 on a clean clone of commit 9ae538f. The SG13G2 runs were made by
+``.venv/bin/python -m alosizer loop --kit sg13g2`` (2026-12-23) on the plan's budget. Each run has 8
+seeds by 9 inputs of 262144 periods. The reproduction and first-order runs are the same on both kits.
+Noise figures are the mean of the runs, then the lowest and the highest run.
 
 .. list-table:: Thesis setting
    :header-rows: 1
@@ -451,23 +455,23 @@ holds the bitstream to its input. Whether that explains the difference was not r
      - 9.19e5 rad/s
      - 9.19e5 rad/s
    * - gain, pole
-     - 99.05 dB, 2.18 Hz
-     - 99.05 dB, 2.18 Hz
+     - 97.69 dB, 2.55 Hz
+     - 97.69 dB, 2.55 Hz
      - 78 dB, 18.4 Hz
      - 78 dB, 18.4 Hz
    * - in-band noise, simulated
-     - -52.5 dB (-55.9 to -48.8)
-     - -70.0 dB (-73.8 to -65.0)
+     - -52.6 dB (-56.5 to -47.8)
+     - -70.0 dB (-73.8 to -66.2)
      - -52.7 dB (-58.3 to -47.8)
      - -72.3 dB (-78.7 to -68.1)
    * - quasi-linear total
      - -57.5 dB
-     - -78.2 dB
+     - -78.0 dB
      - -57.5 dB
      - -69.4 dB
    * - quasi-linear quantization
-     - -88.3 dB
-     - -88.2 dB
+     - -86.7 dB
+     - -86.6 dB
      - -69.8 dB
      - -69.6 dB
    * - quasi-linear thermopile
@@ -481,54 +485,54 @@ holds the bitstream to its input. Whether that explains the difference was not r
      - -87.5 dB
      - -87.5 dB
    * - K at zero input
-     - 0.00365 1/V
-     - 0.00361 1/V
+     - 0.00350 1/V
+     - 0.00346 1/V
      - 0.00450 1/V
      - 0.00444 1/V
    * - peak tone (loop -180 degrees)
-     - 48.4 Hz (27.0 Hz)
-     - 47.6 Hz (27.0 Hz)
+     - 47.8 Hz (27.5 Hz)
+     - 47.1 Hz (27.5 Hz)
      - 50.4 Hz (43.0 Hz)
      - 49.6 Hz (43.0 Hz)
    * - periods on the clamp
-     - 43.4 % (42.1 to 46.4)
-     - 51.0 % (48.8 to 55.5)
+     - 42.8 % (41.4 to 45.8)
+     - 50.3 % (48.2 to 55.0)
      - 31.8 % (29.0 to 36.1)
      - 39.3 % (34.4 to 45.6)
    * - peak at zero input without the clamp
-     - 2.58 V
-     - 2.28 V
+     - 2.50 V
+     - 2.20 V
      - 0.75 V
      - 0.60 V
    * - hand figure with the pole
-     - 2.26 V
-     - 2.27 V
+     - 2.19 V
+     - 2.19 V
      - 0.58 V
      - 0.58 V
    * - thermal swing
-     - +-23.2 mK
-     - +-19.5 mK
+     - +-23.6 mK
+     - +-19.9 mK
      - +-22.0 mK
      - +-17.2 mK
    * - bitstream gain (quasi-linear)
-     - 0.878 (0.996)
-     - 0.878 (0.996)
+     - 0.878 (0.995)
+     - 0.878 (0.995)
      - 0.886 (0.964)
      - 0.887 (0.964)
    * - residual after the fit, mean of the seeds
-     - 1.5e-2
-     - 1.6e-2
+     - 1.57e-2
+     - 1.65e-2
      - 1.4e-2
      - 1.4e-2
    * - DC error of the residual offset through NTF_en(0), and the fits' offset
-     - 9.4e-4 (fit 9.1e-4)
-     - 9.4e-4 (fit 8.2e-4)
+     - 2.4e-3 (fit 2.2e-3)
+     - 2.4e-3 (fit 2.1e-3)
      - 6.4e-3 (fit 6.2e-3)
      - 6.4e-3 (fit 6.2e-3)
 
 The integrator clips in every sized run, a third to a half of the periods, and the clamp holds it off the
 DC level that a large input needs, so the bitstream gain falls 8 to 12 % below the quasi-linear figure
-and the residual reaches 1.4e-2 to 1.6e-2 of full scale, about 6 bits. In the design runs the peaks
+and the residual reaches 1.4e-2 to 1.7e-2 of full scale, about 6 bits. In the design runs the peaks
 without the clamp agree with the hand figure within 1 % on SKY130 and 3 % on SG13G2, and in the verdict
 runs the 64 uV noise adds 14 to 29 %. The offset error is static and can be calibrated (thesis section
 5.1.1).
@@ -537,29 +541,33 @@ Verdict
 -------
 
 The requirement asks that the sized amplifier's in-band electronic noise stays below the quantization
-noise. With the built SKY130 block it does not. Quasi-linear with each run's own K, the amplifier's term
-of -80.6 dB (64.42 nV/rtHz) lies about 7.7 dB over the quantization term in both settings. The
-quantization term is that low because 99 dB of gain shapes it far, while the simulated noise of the
-design run (-70.0 dB) lies 8 dB over the quasi-linear total, set by the clamp. The simulated total less
-the quasi-linear thermopile and amplifier terms, which is quantization noise with the clamp's share,
-lies at -54.1 dB (verdict) and -70.7 dB (design), over the amplifier's term. On the SG13G2 budget the
+noise. With the built SKY130 block it does not (the runs of 2026-12-23 under Runs). Quasi-linear with
+each run's own K, the amplifier's term of -80.6 dB (64.40 nV/rtHz) lies 6.1 dB (verdict) and 6.0 dB
+(design) over the quantization term, which 97.7 dB of gain shapes that far down. The earlier block
+(2026-12-22 figures, 99.05 dB of gain) left the amplifier's term 7.7 dB over it. The simulated noise of
+the design run (-70.0 dB) lies 8 dB over the quasi-linear total, set by the clamp. The simulated total
+less the quasi-linear thermopile and amplifier terms, which is quantization noise with the clamp's share,
+lies at -54.3 dB (verdict) and -70.7 dB (design), over the amplifier's term. On the SG13G2 budget the
 amplifier's term lies 17.7 dB (verdict) and 17.9 dB (design) under the quantization term. Raising the
 amplifier's density 100 times across the point where the two terms meet turns the verdict, which the
 tests check on both kits.
 
 The quasi-linear verdict weakens as the gain rises, because more gain shapes the quasi-linear
-quantization noise further while the amplifier's term stays. On SKY130 at 50 pF (the study's ql qn and
-ql amp columns) the amplifier's term lies 17.3 dB under the quantization term at 70 dB, 10.7 dB at
-80 dB and 1.0 dB at 90 dB, and 8.5 dB over it at 100 dB. On SG13G2 at 59 pF it lies 3.0 dB over it at
-100 dB. The simulated noise stays between -69.6 and -72.8 dB at every gain, because the clamp and not
-the gain sets it.
+quantization noise further while the amplifier's term stays. On SKY130 at 50 pF (the ql qn and ql amp
+columns of the SKY130 study of 2026-12-23, under Study) the amplifier's term lies 17.3 dB under the
+quantization term at 70 dB, 11.1 dB at 80 dB and 1.3 dB at 90 dB, and 8.1 dB over it at 100 dB. On
+SG13G2 at 59 pF it lies 3.0 dB over it at 100 dB. The simulated noise stays between -70.0 and -72.8 dB
+at every gain, because the clamp and not the gain sets it.
 
 Rows
 ----
 
 The project's rows judge the design run (4kTR) of the integrator file's block at its fastest crossing,
 with the lowest corner's gain and swing. The report prints each row as met or missed. The limits are
-``clamp_share``, ``inl`` and ``amplifier_margin_db`` of the loop file.
+``clamp_share``, ``inl`` and ``amplifier_margin_db`` of the loop file. The SKY130 figures below are
+those of the design run of ``.venv/bin/python -m alosizer loop --kit sky130 --study`` (2026-12-23) on
+the block's figures of the release run of 2026-12-23, and the SG13G2 figures those of the SG13G2 run
+(2026-12-23) on the plan's budget.
 
 .. list-table::
    :header-rows: 1
@@ -571,15 +579,15 @@ with the lowest corner's gain and swing. The report prints each row as met or mi
    * - ``alosizer:loop_model:clamp``
      - no run spends more than 0.1 % of its periods on the clamp, at DC inputs from -0.8 to 0.8 of full
        scale
-     - missed, 55.5 % in the worst run
+     - missed, 54.95 % in the worst run
      - missed, 45.6 %
    * - ``alosizer:loop_model:residual``
      - no seed's residual after the fit exceeds 1e-3 of full scale
-     - missed, 1.62e-2
+     - missed, 1.65e-2
      - missed, 1.39e-2
    * - ``alosizer:loop_model:noise``
      - the amplifier's quasi-linear term lies at least 3 dB under the quantization term
-     - missed, 7.7 dB over it
+     - missed, 6.0 dB over it
      - met, 17.9 dB under it
 
 The rows stay on the pending list with these figures (``signoff/pending``).
@@ -587,9 +595,12 @@ The rows stay on the pending list with these figures (``signoff/pending``).
 Study
 -----
 
-Made by ``.venv/bin/python -m alosizer loop --kit sky130 --study`` and ``.venv/bin/python -m alosizer
-loop --kit sg13g2 --study`` (2026-12-23, 2 minutes 24 s and 2 minutes 14 s, study and runs together, the
-two kits at once on one thread each). Every point is a design run (4kTR) of the integrator file's block
+The SKY130 study was made by ``.venv/bin/python -m alosizer loop --kit sky130 --study`` (2026-12-23,
+2 minutes 39 s on one thread, study and runs together) on the block's figures of ``signoff run
+signoff/integrator_sky130.toml --release`` of 2026-12-23 on a clean clone of commit 9ae538f. The SG13G2
+study was made by ``.venv/bin/python -m alosizer loop --kit sg13g2 --study`` (2026-12-23, 2 minutes
+14 s on one thread, study and runs together) on the plan's budget, while the SKY130 study of the
+earlier block ran beside it. Every point is a design run (4kTR) of the integrator file's block
 at its fastest crossing: the rate follows the studied C_int with the file's gm_in, grounded capacitors,
 MIM ratio and attenuation, the swing and raw offset are the file's, and the clamp is the swing less the
 ripple at that rate. Each point has 8 seeds by 9 inputs of 262144 periods. A point meets the criteria of
@@ -598,7 +609,7 @@ the loop file when no run spends more than 0.1 % of its periods on the clamp, no
 noise lies at most 3 dB over the quasi-linear thermopile and amplifier floor, where quantization noise
 would equal it. The attenuation is not swept.
 
-.. list-table:: SKY130, 50 pF (clamp +-0.305 V)
+.. list-table:: SKY130, 50 pF (clamp +-0.319 V), study of 2026-12-23
    :header-rows: 1
 
    * - Gain (dB)
@@ -613,71 +624,73 @@ would equal it. The attenuation is not swept.
    * - 70
      - 61.7
      - 64.1
-     - -70.4
+     - -70.9
      - -63.8
      - 0.25
-     - 13.1 %
-     - 7.3e-3
+     - 9.7 %
+     - 7.4e-3
      - 0.903
    * - 73
      - 43.7
-     - 57.2
-     - -70.3
-     - -64.0
+     - 56.9
+     - -70.6
+     - -63.7
      - 0.36
-     - 30.9 %
+     - 29.3 %
      - 8.7e-3
-     - 0.897
+     - 0.898
    * - 76
      - 30.9
-     - 54.0
-     - -70.6
-     - -66.3
-     - 0.50
-     - 40.1 %
+     - 53.6
+     - -71.3
+     - -66.0
+     - 0.51
+     - 39.0 %
      - 1.1e-2
      - 0.892
    * - 80
      - 19.5
-     - 51.4
+     - 50.9
      - -70.6
-     - -69.5
+     - -69.2
      - 0.76
-     - 47.0 %
+     - 46.2 %
      - 1.4e-2
-     - 0.886
+     - 0.887
    * - 85
      - 11.0
-     - 49.5
-     - -69.7
-     - -73.3
+     - 49.0
+     - -70.7
+     - -73.1
      - 1.17
-     - 51.5 %
+     - 50.9 %
      - 1.5e-2
      - 0.882
    * - 90
      - 6.17
-     - 48.5
-     - -71.0
-     - -76.1
-     - 1.60
-     - 53.8 %
+     - 47.9
+     - -70.4
+     - -76.0
+     - 1.61
+     - 53.2 %
      - 1.6e-2
      - 0.880
    * - 100
      - 1.95
-     - 47.6
-     - -70.2
+     - 47.0
+     - -70.1
      - -78.2
      - 2.34
-     - 55.6 %
-     - 1.6e-2
+     - 55.2 %
+     - 1.7e-2
      - 0.878
 
-At 40 pF (clamp +-0.273 V) the worst run spends more periods on the clamp than at 50 pF at every gain
-(18.7 % against 13.1 % at 70 dB, 58.8 % against 55.6 % at 100 dB), with similar noise and residual.
+At 40 pF (clamp +-0.286 V) the worst run spends more periods on the clamp than at 50 pF at every gain
+(15.7 % against 9.7 % at 70 dB, 58.3 % against 55.2 % at 100 dB), and the noise is about the same. The
+residual is slightly lower at 40 pF at every gain (1.4e-2 to 1.5e-2 against 1.5e-2 to 1.7e-2 from
+85 dB up).
 
-.. list-table:: SG13G2, 59 pF (clamp +-0.257 V)
+.. list-table:: SG13G2, 59 pF (clamp +-0.257 V), study of 2026-12-23
    :header-rows: 1
 
    * - Gain (dB)
@@ -748,30 +761,31 @@ At six units (50.6 pF, clamp +-0.229 V) the worst run spends more periods on the
 every gain (28.9 % against 24.2 % at 70 dB, 57.7 % against 55.0 % at 100 dB), and the noise is about the
 same. The residual is lower at six units from 85 dB up (1.5e-2 to 1.6e-2 against 1.6e-2 to 1.8e-2).
 
-No point on either kit meets the criteria. The simulated in-band noise stays between -69.6 and -71.0 dB
+No point on either kit meets the criteria. The simulated in-band noise stays between -70.0 and -71.3 dB
 on SKY130 and between -70.6 and -72.8 dB on SG13G2 at every capacitance and gain, 8 to 11 dB over the
 thermopile and amplifier floor (-78.6 to -79.2 dB on SKY130, where the amplifier's 64 nV/rtHz weighs
 most, and -81.6 to -82.3 dB on SG13G2), so the loop is limited by quantization noise and the clamp, not
 by the thermopile or the amplifier. At 70 and 73 dB the integrator's pole lies within a factor of two of
-the tone and shapes the quantization noise little, and even at 70 dB the worst run spends 13 % (SKY130)
+the tone and shapes the quantization noise little, and even at 70 dB the worst run spends 10 % (SKY130)
 and 24 % (SG13G2) of its periods on the clamp. From 76 dB up the loop demands 0.5 to 2.3 V without the
-clamp at the chosen capacitances, and its worst run spends 40 to 56 % of the periods on it. The
+clamp at the chosen capacitances, and its worst run spends 39 to 55 % of the periods on it. The
 quasi-linear figure, which knows no clamp, is 7 to 8 dB pessimistic at 70 dB and 8 to 9 dB optimistic at
 100 dB. The residual after the fit is 7.2e-3 of full scale at the least (SKY130, 40 pF, 70 dB) and
 1.8e-2 at the most, about 6 to 7 bits, against the 14 bits of the thesis and the 1e-3 criterion.
 
 The choice is therefore made as the loop file states for this case. C_int is the largest capacitance that
 fits, 50 pF on SKY130 and 59 pF on SG13G2, because less capacitance puts the loop on the clamp more often
-at every gain, although six units leave a smaller residual on SG13G2 at high gain. The gain target is the
-lowest studied gain with 3 dB over the 70 dB row, 73 dB on both kits, because every figure of the loop
-worsens or stays as the gain rises. Both agree with what the integrator files hold. The gain is a floor
-for the sizer, and the built SKY130 block reached 99.05 dB at its lowest corner, so its loop looks like
-the 100 dB row whatever the target is. Its pole then lies at 2.2 Hz, still above the thesis's 1 Hz
-(section 5.1.4).
+at every gain, although less capacitance leaves a slightly smaller residual (40 pF on SKY130, six units
+on SG13G2 at high gain). The gain target is the lowest studied gain with 3 dB over the 70 dB row, 73 dB
+on both kits, because every figure of the loop worsens or stays as the gain rises. Both agree with what
+the integrator files hold. The gain is a floor for the sizer, and the built SKY130 block reached
+97.69 dB at its lowest corner, so its loop looks like the 100 dB row whatever the target is (50.3 %
+against 50.6 % of the periods on the clamp on average). Its pole then lies at 2.55 Hz, still above the
+thesis's 1 Hz (section 5.1.4).
 
 The chosen point was run again on the other ladders and without the chopper ripple.
 
-.. list-table:: Chosen point, 73 dB
+.. list-table:: Chosen point, 73 dB, studies of 2026-12-23
    :header-rows: 1
 
    * - Case
@@ -782,45 +796,45 @@ The chosen point was run again on the other ladders and without the chopper ripp
      - SG13G2 on the clamp, worst run
      - SG13G2 residual
    * - junction at 1.0 mm
-     - -70.3
-     - 30.9 %
+     - -70.6
+     - 29.3 %
      - 8.7e-3
      - -71.7
      - 35.8 %
      - 1.1e-2
    * - junction at 0.75 mm
-     - -71.4
-     - 22.3 %
+     - -71.5
+     - 20.2 %
      - 4.8e-3
      - -73.0
      - 29.1 %
      - 5.9e-3
    * - junction at 1.25 mm
-     - -69.4
-     - 29.8 %
+     - -69.2
+     - 28.2 %
      - 1.1e-2
      - -71.1
      - 34.7 %
      - 1.3e-2
    * - junction at 1.0 mm, with the package
      - -70.4
-     - 27.4 %
+     - 25.6 %
      - 8.7e-3
      - -71.6
      - 32.6 %
      - 1.1e-2
    * - no raw offset, clamp at the whole swing
-     - -71.2
-     - 14.4 %
-     - 7.6e-3
+     - -71.3
+     - 11.6 %
+     - 7.7e-3
      - -72.4
      - 16.1 %
      - 8.3e-3
 
 The conclusion holds on every ladder. Without the chopper ripple the clamp widens to the whole swing
-(+-0.434 V on SKY130, +-0.425 V on SG13G2), and the worst run still spends 14 and 16 % of its periods on
-it at 73 dB, with the residual near 8e-3 of full scale and the noise near -72 dB. A smaller raw offset
-alone therefore does not bring the loop within the criteria.
+(+-0.454 V on SKY130, +-0.425 V on SG13G2), and the worst run still spends 12 and 16 % of its periods on
+it at 73 dB, with the residual near 8e-3 of full scale and the noise at -71.3 and -72.4 dB. A smaller
+raw offset alone therefore does not bring the loop within the criteria.
 
 This is the conflict between noise, area and the loop's linear range that design review R4 expected,
 stated with the model's numbers. At its fastest crossing the built SKY130 block integrates at

@@ -229,7 +229,8 @@ def test_runs_take_the_rate_at_the_fastest_crossing():
     # 110.1 uS over 2 x 51 pF x 0.88 is 1.2266e6 rad/s, 1.44 times the typical corner's
     integrator, _ = loop.load_integrator("sky130")
     assert integrator.rate == pytest.approx(1.2266e6, rel=1e-4)
-    assert integrator.ripple == pytest.approx(1.2266e6 * 1.73e-3 / 8192, rel=1e-4)
+    # 1.80 mV of raw offset at 3 sigma, the file's, ramps for one clock period
+    assert integrator.ripple == pytest.approx(1.2266e6 * 1.80e-3 / 8192, rel=1e-4)
     for kit_name in KITS:
         integrator, _ = loop.load_integrator(kit_name)
         assert integrator.rate == pytest.approx(hand_rate(kit_name), rel=1e-9)
