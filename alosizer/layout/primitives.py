@@ -479,10 +479,7 @@ def mim_array(canvas, pattern, side, nets, x0, y0):
         for end_x in (low + edge, high - edge - window):
             canvas.cuts(joint.cut, end_x, yc - bus / 2 + edge, end_x + window, yc + bus / 2 - edge,
                         joint.cut_size, joint.cut_space)
-    boxes = {}
-    for net, (sx1, sx2) in spines.items():
-        boxes[net] = canvas.box(top_metal, sx1, y0, sx2, y0 + height)
-    return boxes
+    return {net: canvas.box(top_metal, sx1, y0, sx2, y0 + height) for net, (sx1, sx2) in spines.items()}
 
 
 def mim_stack_strip(kit):
@@ -627,7 +624,4 @@ def mim_stack_array(canvas, pattern, side, nets, x0, y0):
         edge = lower_joint.below_end_enclosure
         canvas.cuts(lower_joint.cut, joint_x, yc - bus / 2 + edge, joint_x + window, yc + bus / 2 - edge,
                     lower_joint.cut_size, lower_joint.cut_space)
-    boxes = {}
-    for net, (sx1, sx2) in spines.items():
-        boxes[net] = canvas.box(top_metal, sx1, y0, sx2, y0 + height)
-    return boxes
+    return {net: canvas.box(top_metal, sx1, y0, sx2, y0 + height) for net, (sx1, sx2) in spines.items()}
