@@ -158,8 +158,11 @@ def measured_command(arguments):
     from .characterise import corners
 
     kit = load_kit(arguments.kit)
+    if arguments.run_name and not arguments.run_values:
+        raise SystemExit("alosizer measured: --run names the run of --from, which is missing")
     target, values = measured.measure(kit.name, [corner["name"] for corner in corners(kit)],
-                                      extracted=arguments.extracted, run_values=arguments.run_values)
+                                      extracted=arguments.extracted, run_values=arguments.run_values,
+                                      run_name=arguments.run_name)
     for row, by_corner in values.items():
         if row in measured.SHARES:
             continue
@@ -199,6 +202,8 @@ def main(argv=None):
     command.add_argument("--extracted", action="store_true", help="on the extracted netlist instead")
     command.add_argument("--from", dest="run_values", default=None,
                          help="read the rows from the values.csv of a signoff run instead of simulating")
+    command.add_argument("--run", dest="run_name", default=None,
+                         help="with --from, the signoff run that wrote the values, as the views name it")
     command.set_defaults(run=measured_command)
     arguments = parser.parse_args(argv)
     try:

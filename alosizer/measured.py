@@ -118,7 +118,7 @@ def instance_roles(sizing, cell_name="chopper_integrator", instance="xdut"):
 
 
 def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_integrator", extracted=False,
-            run_values=None):
+            run_values=None, run_name=None):
     """Every offset-free row of the cell on its schematic (or extracted netlist) at every corner, with signoff sim.
 
     With run_values, the rows are read from the values.csv that a signoff run left, and nothing is simulated.
@@ -150,7 +150,7 @@ def measure(kit_name, corners, config=None, views=ROOT / "views", cell="chopper_
     source = (f"signoff sim {config} BENCH {' '.join(netlist + ['--samples', '0'])} for BENCH in {', '.join(ROWS)}, "
               f"at every corner of the locked file")
     if run_values is not None:
-        source = f"the rows of a signoff run of {config}, read from {run_values}"
+        source = f"the rows of {run_name or f'a signoff run of {config}'}, read from {run_values}"
     if extracted:
         # the wiring of the same extraction as the benches ran on (the configuration's parasitics); other
         # runs, such as the paired-node test's rc extraction, leave their own netlist at the same path

@@ -240,3 +240,18 @@ def test_measured_from_a_run_without_a_row_fails(tmp_path):
                               "supply,tt,24.5,uA,extracted"])
     with pytest.raises(measured.MeasuredError, match="no value of row swing at tt"):
         measured.measure("sky130", ["tt"], views=tmp_path / "views", run_values=path)
+
+
+def test_measured_names_the_run_it_read(tmp_path):
+    lines = [f"{row},tt,{value},unit,extracted" for row, value in (("gain", 99.5), ("noise", 30.5), ("swing", 1.05),
+                                                                   ("supply", 24.5))]
+    target, _ = measured.measure("sky130", ["tt"], views=tmp_path / "views", run_values=_values(tmp_path, lines),
+                                 run_name="the release run of a day")
+    assert 'source = "the rows of the release run of a day, read from ' in target.read_text()
+
+
+def test_run_name_without_its_values_is_refused(capsys):
+    from alosizer.cli import main
+
+    with pytest.raises(SystemExit, match="--run names the run of --from, which is missing"):
+        main(["measured", "--kit", "sky130", "--extracted", "--run", "a run"])

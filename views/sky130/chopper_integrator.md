@@ -85,26 +85,26 @@ Raw offset sigma (unchopped): 0.60 mV, 3 sigma 1.80 mV.
 ## Simulated
 
 Schematic: signoff sim signoff/integrator_sky130.toml BENCH --schematic --samples 0 for BENCH in ac, noise, swing, supply, at every corner of the locked file.
-After extraction: signoff sim signoff/integrator_sky130.toml BENCH --samples 0 for BENCH in ac, noise, swing, supply, at every corner of the locked file.
+After extraction: the rows of signoff run signoff/integrator_sky130.toml --release of 2026-12-23 on a clean clone of 9ae538f, read from build/signoff/integrator_sky130/spec/values.csv.
 
 | Row | Corner | Predicted | Schematic | Difference | After extraction |
 |---|---|---|---|---|---|
-| gain (dB) | tt_27_1v80 | 100.9 | 100.6 | -0.3% | 100.7 |
-| gain (dB) | ss_m40_1v62 | 101.3 | 97.7 | -3.6% | 99.1 |
-| gain (dB) | ff_50_1v62 | 100.5 | 99.2 | -1.3% | 99.7 |
-| gain (dB) | ff_50_1v98 | 100.6 | 100.6 | +0.1% | 100.7 |
-| noise (nV/rtHz) | tt_27_1v80 | 61.2 | 60.9 | -0.5% | 33.8 |
-| noise (nV/rtHz) | ss_m40_1v62 | 50.3 | 50.4 | +0.3% | 26.0 |
-| noise (nV/rtHz) | ff_50_1v62 | 64.3 | 64.4 | +0.2% | 37.0 |
-| noise (nV/rtHz) | ff_50_1v98 | 64.1 | 63.4 | -1.1% | 36.3 |
-| swing (V) | tt_27_1v80 | 1.33 | 1.13 | -14.9% | 1.10 |
-| swing (V) | ss_m40_1v62 | 1.21 | 1.06 | -12.9% | 1.03 |
-| swing (V) | ff_50_1v62 | 0.82 | 0.91 | +10.4% | 0.87 |
-| swing (V) | ff_50_1v98 | 1.27 | 1.20 | -5.0% | 1.17 |
-| supply (uA) | tt_27_1v80 | 25.5 | 25.1 | -1.7% | 24.6 |
-| supply (uA) | ss_m40_1v62 | 25.5 | 24.6 | -3.5% | 24.1 |
-| supply (uA) | ff_50_1v62 | 25.5 | 25.1 | -1.6% | 24.6 |
-| supply (uA) | ff_50_1v98 | 25.5 | 25.3 | -1.0% | 24.7 |
+| gain (dB) | tt_27_1v80 | 100.9 | 100.6 | -0.3% | 100.6 |
+| gain (dB) | ss_m40_1v62 | 101.3 | 97.7 | -3.6% | 97.7 |
+| gain (dB) | ff_50_1v62 | 100.5 | 99.2 | -1.3% | 99.2 |
+| gain (dB) | ff_50_1v98 | 100.6 | 100.6 | +0.1% | 100.6 |
+| noise (nV/rtHz) | tt_27_1v80 | 61.2 | 60.9 | -0.5% | 60.9 |
+| noise (nV/rtHz) | ss_m40_1v62 | 50.3 | 50.4 | +0.3% | 50.4 |
+| noise (nV/rtHz) | ff_50_1v62 | 64.3 | 64.4 | +0.2% | 64.4 |
+| noise (nV/rtHz) | ff_50_1v98 | 64.1 | 63.4 | -1.1% | 63.4 |
+| swing (V) | tt_27_1v80 | 1.33 | 1.13 | -14.9% | 1.13 |
+| swing (V) | ss_m40_1v62 | 1.21 | 1.06 | -12.9% | 1.05 |
+| swing (V) | ff_50_1v62 | 0.82 | 0.91 | +10.4% | 0.91 |
+| swing (V) | ff_50_1v98 | 1.27 | 1.20 | -5.0% | 1.20 |
+| supply (uA) | tt_27_1v80 | 25.5 | 25.1 | -1.7% | 25.1 |
+| supply (uA) | ss_m40_1v62 | 25.5 | 24.6 | -3.5% | 24.6 |
+| supply (uA) | ff_50_1v62 | 25.5 | 25.1 | -1.6% | 25.1 |
+| supply (uA) | ff_50_1v98 | 25.5 | 25.3 | -1.0% | 25.3 |
 
 Wiring capacitance of the extracted layout, from each net (with its rc pieces) to every other net, MIM devices left out (fF):
 
@@ -112,12 +112,12 @@ Wiring capacitance of the extracted layout, from each net (with its rc pieces) t
 |---|---|
 | inp | 0.8 |
 | inn | 0.8 |
-| ga | 280.5 |
-| gb | 279.2 |
-| fa | 175.4 |
-| fb | 172.4 |
-| outp | 2761.3 |
-| outn | 2759.4 |
+| ga | 281.0 |
+| gb | 279.6 |
+| fa | 173.0 |
+| fb | 170.2 |
+| outp | 2681.0 |
+| outn | 2675.6 |
 
 ## Missed
 
