@@ -418,9 +418,9 @@ Found by measurement after the second change
        flicker at the chopper frequency.
      - The noise bench sweeps ``.noise`` from 100 Hz and folds it
        (``tests/test_measure.py``, ``tests/test_benches.py``). On the
-       extracted netlist it reads 60.9, 50.5, 64.4 and 63.4 nV/rtHz at the
-       four corners (``signoff sim signoff/integrator_sky130.toml noise
-       --samples 0``, 2026-12-23), so the noise row is missed and pending.
+       extracted netlist it reads 60.9, 50.4, 64.4 and 63.4 nV/rtHz at the
+       four corners (release run of 2026-12-23), so the noise row is missed
+       and pending.
        On the schematic the sinks carry 85 % of the output noise power at
        4096 Hz, 82 % of it flicker (``make measured``, sizing report).
        Sizing the chopped path for its flicker belongs to the
@@ -467,9 +467,9 @@ block's spectrum folds to 60.8 nV/rtHz.
        exponent and folds the input density over the odd harmonics of the
        chopper frequency, as the bench does.
      - ``tests/test_sizer.py``, the prediction of the noise row against the
-       schematic at the typical corner within 15 %: 61.5 nV/rtHz predicted
+       schematic at the typical corner within 15 %: 61.2 nV/rtHz predicted
        against 60.9 simulated, and the sinks' share of the output noise at
-       4096 Hz 85.1 % predicted against 85.0 % simulated (sizing report).
+       4096 Hz 85.0 % predicted and simulated (sizing report, 2026-12-23).
    * - V3
      - The sinks' flicker could not be cut far enough within the
        characterised lengths

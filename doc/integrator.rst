@@ -92,33 +92,32 @@ The rows on the schematic (``make measured``, the run recorded in that file):
      - ff_50_1v98
    * - gain (dB)
      - at least 70
-     - 100.8
-     - 99.1
-     - 99.8
-     - 100.8
+     - 100.6
+     - 97.7
+     - 99.2
+     - 100.6
    * - noise (nV/rtHz)
      - at most 40
      - 60.9
-     - 50.5
+     - 50.4
      - 64.4
      - 63.4
    * - swing (Vpp)
      - at least 0.8
-     - 1.12
-     - 1.04
-     - 0.90
+     - 1.13
+     - 1.06
+     - 0.91
      - 1.20
    * - supply (uA)
      - at most 60
+     - 25.1
      - 24.6
-     - 24.1
-     - 24.6
-     - 24.7
+     - 25.1
+     - 25.3
 
-The stretch rows, over 40 mismatch samples at the typical corner in one chopper phase, were read by
-``signoff run signoff/integrator_sky130.toml`` in a ``.ci/run`` on a clean clone of this design: 3 of 40
-samples fall under 80 dB of CMRR (75.6 dB at worst) and 13 of 40 under 80 dB of PSRR (69.3 dB at worst).
-They gate nothing and are printed by every signoff run.
+The stretch rows, over 40 mismatch samples at the typical corner in one chopper phase, were read by the
+release run of 2026-12-23 on the extracted netlist (``doc/layout.rst``, Sign-off): CMRR 87.0 dB and PSRR
+80.2 dB at worst, both over 80 dB. They gate nothing and are printed by every signoff run.
 
 Noise in the band after chopping
 --------------------------------
@@ -152,28 +151,31 @@ twice its floor:
      - ff_50_1v98
    * - ``white_nv``, extracted
      - 60.9
-     - 50.5
+     - 50.4
      - 64.4
      - 63.4
    * - ``floor_nv``, extracted
      - 33.8
      - 26.0
      - 37.0
-     - 36.3
+     - 36.2
    * - ``white_nv``, schematic
      - 60.9
-     - 50.5
+     - 50.4
      - 64.4
      - 63.4
    * - ``white_nv``, predicted
-     - 61.5
-     - 50.6
-     - 64.5
+     - 61.2
+     - 50.3
      - 64.3
+     - 64.1
 
-The extracted figures are from ``signoff sim signoff/integrator_sky130.toml noise --samples 0`` and the
-schematic's from ``make measured`` (``views/sky130/chopper_integrator.measured.toml``), both of 2026-12-23.
-They agree with the review's 61 and 65 nV/rtHz. Every corner misses the 40 nV/rtHz row, which the block met
+The extracted figures are from the release run of 2026-12-23 (``doc/layout.rst``, Sign-off), the
+schematic's from ``make measured`` (``views/sky130/chopper_integrator.measured.toml``) and the predictions
+from ``alosizer build``, all of 2026-12-23 and of the design with the repairs of the third review. The
+design before those repairs read the same to 0.1 nV/rtHz (``signoff sim signoff/integrator_sky130.toml
+noise --samples 0`` on its extracted netlist, 2026-12-23). They agree with the review's 61 and
+65 nV/rtHz. Every corner misses the 40 nV/rtHz row, which the block met
 only under the floor's reading, so the row is pending again. At 4096 Hz the two NMOS sinks (MSA, MSB) carry
 85 % of the output noise power on the schematic at the typical corner, 82 % of it their flicker; the pair
 and the loads carry about 7 % each. The sinks are 15 fingers of 1 um by 8 um at a gm/ID of 9.7, whose
@@ -185,8 +187,8 @@ The sizer predicts the same figure: each device's drain density is its table's t
 gm^2 S_vg(1 Hz) / f^a, with the flicker exponent a fitted per bias point (0.84 for the SKY130 nfet, so a 1/f
 extrapolation would be 3.8 times low in power at 4096 Hz), and the input density of the pair, the sinks, the
 loads and the input chopper's switches is folded with the bench's weights. At the typical corner it reads
-61.5 nV/rtHz against the schematic's 60.9, and gives the sinks 85.1 % of the noise at 4096 Hz against the
-schematic's 85.0 %. ``tests/test_sizer.py`` holds the prediction to the schematic within 15 %.
+61.2 nV/rtHz against the schematic's 60.9, and gives the sinks 85.0 % of the noise at 4096 Hz, as the
+schematic does. ``tests/test_sizer.py`` holds the prediction to the schematic within 15 %.
 
 The fold assumes that every noise source sits inside the chopped path. The cascodes, the common-mode
 feedback and the bias lie outside it, but together carry under 0.1 % of the output noise at 4096 Hz, and
