@@ -4,13 +4,16 @@ READY := $(VENV)/ready
 KIT ?= sky130
 KITS := sky130 sg13g2
 JOBS ?= 2
-CELLS := input_pair chopper mim_cint mim_cint_stack
+# cells of each kit; SG13G2 has no second MIM to stack
+CELLS_sky130 := input_pair chopper mim_cint mim_cint_stack
+CELLS_sg13g2 := input_pair chopper mim_cint
+CELLS := $(CELLS_$(KIT))
 BLOCK := chopper_integrator
 DESIGNS := $(wildcard designs/*.toml) $(wildcard views/$(KIT)/*.toml)
 SOURCES := $(shell find alosizer -name '*.py' -o -name '*.toml')
-CONFIGS := signoff/integrator_sky130.toml
+CONFIGS := signoff/integrator_sky130.toml signoff/integrator_sg13g2.toml
 
-.PHONY: all views characterise measured test pytest signoff signoff-release pending clean
+.PHONY: all cells views characterise measured test pytest signoff signoff-release pending clean
 
 all: $(foreach cell,$(CELLS),build/$(KIT)/$(cell)/$(cell).spice) build/$(KIT)/$(BLOCK)/$(BLOCK).spice
 
@@ -20,11 +23,14 @@ $(READY): pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# the cells of both kits, which CI signs off on both
+cells: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell)/$(cell).spice))
+
 define cell_rule
-build/$(KIT)/$(1)/$(1).spice: $(SOURCES) $(READY)
-	$(PYTHON) -m alosizer build --kit $(KIT) --cell $(1) --out build
+build/$(1)/$(2)/$(2).spice: $(SOURCES) $(READY)
+	$(PYTHON) -m alosizer build --kit $(1) --cell $(2) --out build
 endef
-$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+$(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(eval $(call cell_rule,$(kit),$(cell)))))
 
 characterise: $(foreach kit,$(KITS),build/$(kit)/lut/mismatch.json build/narrow/$(kit)/lut/mismatch.json)
 
@@ -56,10 +62,10 @@ pytest: $(READY)
 # CI's run: every check, the offset row's 40 transient runs on the extracted netlist included, and the
 # fault other_kit_table; the two offset faults add 40 such runs each and run only in signoff-release
 # (doc/layout.rst, Run times)
-signoff: all
+signoff: all cells
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-signoff-release: all
+signoff-release: all cells
 	for config in $(CONFIGS); do signoff run $$config --release || exit 1; done
 
 pending:
@@ -71,7 +77,7 @@ stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s
 
 test:
 	@$(call stage,characterise,$(MAKE) --no-print-directory characterise)
-	@$(call stage,build,$(MAKE) --no-print-directory all)
+	@$(call stage,build,$(MAKE) --no-print-directory all cells)
 	@$(call stage,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending

@@ -1,5 +1,6 @@
 import math
 import os
+import string
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +17,7 @@ DEVICE_KEYS = {
     "nmos": {"model": str, "symbol": str},
     "pmos": {"model": str, "symbol": str},
     "mim": {"model": str, "symbol": str, "density_ff_um2": float, "perimeter_ff_um": float,
-            "unit_max_um": float, "bottom": str, "mim": str, "cut": str, "top": str},
+            "bottom": str, "mim": str, "cut": str, "top": str},
 }
 # a second MIM, stacked over the first in one footprint where the kit has one, whose bottom plate is
 # the first MIM's top metal
@@ -25,6 +26,10 @@ OPTIONAL_DEVICE_KEYS = {
                   "bottom": str, "mim": str, "cut": str, "top": str},
 }
 MOS_LAYER_LISTS = ("implant", "tap_implant", "well")
+# the schematic's instance attributes of each device, written from its sizes by the kit's own names
+# and units; every field must be used once
+ATTRIBUTE_FIELDS = {"nmos": ("W", "L", "nf", "mult"), "pmos": ("W", "L", "nf", "mult"),
+                    "mim": ("W", "L", "MF"), "mim_upper": ("W", "L", "MF")}
 MIM_LAYERS = ("bottom", "mim", "cut", "top")
 
 ROLES = ("diffusion", "tap_diffusion", "gate", "poly_contact_marker")
@@ -52,9 +57,10 @@ RULES = {
     "mim_width": "MIM width",
     "mim_space": "MIM spacing on separate bottom plates",
     "mim_bottom_enclosure": "bottom plate enclosure of the MIM",
-    "mim_bottom_space": "MIM spacing to an unrelated bottom-plate metal",
+    "mim_bottom_space": "MIM spacing to an unrelated plate metal",
     "mim_cut_size": "MIM via size",
     "mim_cut_enclosure": "MIM enclosure of its via",
+    "mim_side_max": "longest side of a MIM unit",
 }
 # rules of the upper MIM, required when the kit has one and refused otherwise
 MIM_UPPER_RULES = {
@@ -136,6 +142,23 @@ def _check_rule(source, key, value, zero_allowed=False):
         raise KitError(f"{source}: entry '{key}' must be {'at least zero' if zero_allowed else 'positive'}, "
                        f"not {number!r}")
     return Rule(number, name)
+
+
+def _check_attributes(source, device, value):
+    dotted = f"devices.{device}.attributes"
+    if value is None:
+        raise KitError(f"{source}: missing entry '{dotted}'")
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+        raise KitError(f"{source}: entry '{dotted}' must be a list of attribute templates, not {value!r}")
+    fields = []
+    for item in value:
+        try:
+            fields += [field for _, field, _, _ in string.Formatter().parse(item) if field is not None]
+        except ValueError as error:
+            raise KitError(f"{source}: entry '{dotted}' has a garbled template {item!r} ({error})") from None
+    wanted = ATTRIBUTE_FIELDS[device]
+    if sorted(fields) != sorted(wanted):
+        raise KitError(f"{source}: entry '{dotted}' must use each of {', '.join(wanted)} once, not {fields}")
 
 
 def _check_stated(source, table, key, stated, where):
@@ -332,6 +355,8 @@ def load_kit(name, directory=KIT_DIR):
         if multiplier is not None and (not isinstance(multiplier, str) or not multiplier.isidentifier()):
             raise KitError(f"{source}: entry 'devices.{device}.mismatch_multiplier' must name an instance "
                            f"parameter, not {multiplier!r}")
+    for device in ["nmos", "pmos", "mim"] + optional:
+        _check_attributes(source, device, devices[device].get("attributes"))
     if data["name"] != name:
         raise KitError(f"{source}: entry 'name' is '{data['name']}', not '{name}'")
     if data["grid"] <= 0 or data["supply"] <= 0:

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -64,11 +65,9 @@ def _device_attributes(device, kit, prefix):
         raise ValueError(f"device {device.name}: the symbol writes {prefix}@model, "
                          f"which cannot give the kit's model {model}")
     model = model[len(prefix):]
-    if device.kind == "mim":
-        values = [f"W={_number(params['W'])}", f"L={_number(params['L'])}", f"MF={_count(params['MF'])}"]
-    else:
-        values = [f"L={_number(params['L'])}", f"W={_number(params['W'])}",
-                  f"nf={_count(params['nf'])}", f"mult={_count(params['mult'])}"]
+    counts = ("MF",) if device.kind == "mim" else ("nf", "mult")
+    fields = {key: _count(params[key]) if key in counts else _number(params[key]) for key in ("W", "L") + counts}
+    values = [item.format(**fields) for item in _kit_device(kit, device)["attributes"]]
     return [f"name={device.name}"] + values + [f"model={model}", "spiceprefix=X"]
 
 
@@ -167,9 +166,12 @@ def netlist_schematic(sch_path, kit, out_dir):
         "--tcl", "set undo_type memory; set lvs_netlist 1; set bespice_listen_port {}",
         "-o", str(out_dir), "-N", target.name, str(sch_path),
     ]
+    # the kit's xschemrc sources files of the PDK that PDK names, so it must name this kit's
+    pdk = kit.path("pdk")
+    environment = dict(os.environ, PDK_ROOT=str(pdk.parent), PDK=pdk.name)
     try:
         run = subprocess.run(command, capture_output=True, text=True, timeout=120,
-                             stdin=subprocess.DEVNULL)
+                             stdin=subprocess.DEVNULL, env=environment)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SchematicError(f"{sch_path}: xschem did not run ({error})") from None
     log = (run.stdout + run.stderr).strip()
@@ -193,7 +195,7 @@ def netlist_schematic(sch_path, kit, out_dir):
         fail(f"no .subckt {cell} line")
     if ".ends" not in lines:
         fail("no .ends line")
-    if not any(line[:1] in ("X", "x") for line in lines):
+    if not any(line[:1].isalpha() for line in lines):
         fail("the netlist has no devices")
     target.write_text(with_mismatch_multiplier(text, kit))
     return target

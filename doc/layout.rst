@@ -171,6 +171,51 @@ terminals added, it holds 3.26 fF per um2 of its box against 1.67 for ``mim_cint
 ``tests/test_extraction.py``). Every cap2m lies inside its capm, so the capm.10 check covers the stack.
 The block does not use it yet.
 
+SG13G2 cells
+------------
+
+The primitives draw on SG13G2 from ``alosizer/kits/sg13g2.toml`` alone, by the same roles as on
+SKY130. Its rules are those of the kit's layout rules (``libs.doc/doc/SG13G2_os_layout_rules.pdf``,
+whose tables ``libs.tech/klayout/tech/drc/docs/main_rules.md`` and ``extra_rules.md`` repeat), each
+cited by its name and section. The kit differs from SKY130 where the drawing notices it:
+
+- There is one contact level, Cont to Metal1, and no poly contact marker.
+- n+ diffusion is Activ without pSD, so an nmos row carries no implant and an n-tap is Activ in NWell.
+  pSD encloses a pmos gate by 0.30 um (pSD.i), more than the 0.18 um around P+ Activ (pSD.c).
+- ``cap_cmim`` lies between Metal5 and TopMetal1 and is contacted by Vmim, drawn at the TopVia1 size as
+  the kit's PCell draws it. Because TopMetal1 covers each unit as its top plate, a bus is kept 1.64 um
+  from the units (TM1.b), which is more than MIM.e asks, and the TopVia1 of a bus keeps TopMetal1's
+  0.42 um enclosure (TV1.d). A unit is at most 75 um a side (MIM.g, 5625 um2); ``mim_array`` refuses a
+  larger one and names the rule.
+- A Metal2 track with one via is lengthened to Metal2's least area (M2.d).
+
+The IHP xschemrc sources its DRC and menu files from ``$PDK_ROOT/$PDK``, so the netlister runs xschem
+with ``PDK`` set to the kit's own folder. Its symbols take ``w``, ``l``, ``ng`` and ``m``, written from
+each device entry's ``attributes`` in the kit file.
+
+``input_pair``, ``chopper`` and ``mim_cint`` keep their SKY130 sizes (``mim_cint`` has six units of
+33.28 um a half, 10 pF at 1.5 fF/um2). ``signoff/integrator_sg13g2.toml`` signs them off, and its
+``[[rebuilt]]`` entries hold ``views/sg13g2/`` equal to the built schematics. The block is listed with no
+layout, so its specification rows stay pending. DRC, LVS and extraction pass on the three cells
+(``signoff run signoff/integrator_sg13g2.toml``, 2026-12-23, SIGNOFF OPEN with only the specification's
+rows open):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - SKY130 (um2)
+   * - ``input_pair``
+     - 3995.3
+     - 3914.8
+   * - ``chopper``
+     - 162.8
+     - 150.14
+   * - ``mim_cint``
+     - 17784
+     - 12509
+
 Fit
 ---
 

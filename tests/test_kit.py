@@ -178,7 +178,7 @@ def test_kit_without_an_upper_mim_loads_and_names_it_when_asked(kit_copy):
         kit.mim_upper
 
 
-def test_sg13g2_loads_its_roles_without_drawing_rules():
+def test_sg13g2_loads_its_roles_and_drawing_rules():
     kit = load_kit("sg13g2")
     assert kit.supply == 1.2
     assert kit.devices["nmos"]["model"] == "sg13_lv_nmos"
@@ -186,10 +186,20 @@ def test_sg13g2_loads_its_roles_without_drawing_rules():
     assert kit.layer_list("pmos", "implant") == ["pSD"]
     assert kit.role("poly_contact_marker") == ""
     assert kit.devices["mim"]["bottom"] == "Metal5"
+    assert kit.rule("poly_space") == 0.18 and kit.rule_name("poly_space") == "Gat.b, 5.8 GatPoly"
+    assert kit.first_metal == "Metal1" and kit.routing(2).metal == "Metal3"
+    assert kit.level("TopMetal1").cut == "TopVia1"
+    assert kit.rule("mim_side_max") == 75.0
+
+
+def test_a_section_listed_as_missing_is_named_when_asked(sg13g2_copy):
+    text = sg13g2_copy.read_text()
+    start, end = text.index("[rules]"), text.index("# cuts and conductors")
+    head = text[:start].replace("grid = 0.005", 'grid = 0.005\nmissing = ["rules"]', 1)
+    sg13g2_copy.write_text(head + text[end:])
+    kit = load_kit("sg13g2", sg13g2_copy.parent)
     with pytest.raises(KitError, match="has no rules yet"):
         kit.rule("poly_space")
-    with pytest.raises(KitError, match="has no contact_stack yet"):
-        kit.first_metal
 
 
 def test_sg13g2_empty_implant_needs_its_reason(sg13g2_copy):
@@ -211,11 +221,13 @@ def test_missing_lists_only_sections_that_may_wait(kit_copy):
 
 
 def _kit_names():
-    data = tomllib.loads((KIT_DIR / "sky130.toml").read_text())
-    layers = set(data["layers"])
-    rules = {entry["rule"] for entry in data["rules"].values()}
-    for level in data["contact_stack"] + data["metal_stack"]:
-        rules |= {value["rule"] for value in level.values() if isinstance(value, dict)}
+    layers, rules = set(), set()
+    for name in ("sky130", "sg13g2"):
+        data = tomllib.loads((KIT_DIR / f"{name}.toml").read_text())
+        layers |= set(data["layers"])
+        rules |= {entry["rule"] for entry in data["rules"].values()}
+        for level in data["contact_stack"] + data["metal_stack"]:
+            rules |= {value["rule"] for value in level.values() if isinstance(value, dict)}
     return layers, rules
 
 
@@ -232,7 +244,7 @@ def test_code_names_no_layer_or_rule_of_a_kit():
 
 def test_the_name_check_sees_a_layer_name(tmp_path):
     layers, rules = _kit_names()
-    source = 'canvas.box("licon", 0, 0, 1, 1)\nkit.rule("m2.5")\n'
+    source = 'canvas.box("licon", 0, 0, 1, 1)\nkit.rule("m2.5")\ncanvas.box("TopMetal1", 0, 0, 1, 1)\n'
     named = [node.value for node in ast.walk(ast.parse(source))
              if isinstance(node, ast.Constant) and (node.value in layers or node.value in rules)]
-    assert named == ["licon", "m2.5"]
+    assert named == ["licon", "m2.5", "TopMetal1"]

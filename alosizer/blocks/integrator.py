@@ -57,8 +57,9 @@ def mim_unit_side(kit, capacitance_pf, units):
     target = capacitance_pf * 1000.0 / units
     side = (-edge + (edge * edge + 4 * area * target) ** 0.5) / (2 * area)
     side = kit.snap(side)
-    if side > mim["unit_max_um"]:
-        raise ValueError(f"a unit of {side} um is larger than the kit's {mim['unit_max_um']} um")
+    if side > kit.rule("mim_side_max"):
+        raise ValueError(f"a unit of {side} um is larger than the kit's {kit.rule('mim_side_max')} um "
+                         f"({kit.rule_name('mim_side_max')})")
     return side
 
 

@@ -366,6 +366,11 @@ def route(canvas, rows, columns, top=None):
     for net, by_y in tracks.items():
         for y, xs in by_y.items():
             x1, x2 = min(xs) - margin, max(xs) + margin
+            # a track of one via can fall short of the metal's least area
+            short = up.area / track - (x2 - x1)
+            if short > 1e-9:
+                grow = kit.snap_up(short / 2)
+                x1, x2 = x1 - grow, x2 + grow
             for x in column_x.get(net, []):
                 x1, x2 = min(x1, x - column / 2), max(x2, x + column / 2)
                 column_via(canvas, x, y, column)
@@ -395,11 +400,15 @@ def mim_array(canvas, pattern, side, nets, x0, y0):
     kit = canvas.kit
     if side < kit.rule("mim_width"):
         raise ValueError(f"a MIM unit of {side} um is below the kit's {kit.rule('mim_width')} um")
+    if side > kit.rule("mim_side_max") + 1e-9:
+        raise ValueError(f"a MIM unit of {side} um is over the kit's {kit.rule('mim_side_max')} um a side "
+                         f"({kit.rule_name('mim_side_max')})")
     mim = kit.devices["mim"]
     bottom_metal, top_metal = mim["bottom"], mim["top"]
     joint = kit.level(top_metal)
     enclose = kit.rule("mim_bottom_enclosure")
-    clear = kit.rule("mim_bottom_space")
+    # the top metal covers each MIM, so a bus keeps the top metal's own spacing from it too
+    clear = max(kit.rule("mim_bottom_space"), joint.space)
     extra = kit.choice("mim_margin")
     gap = kit.snap_up(max(kit.rule("mim_space") - 2 * enclose, clear + extra))
     bus = kit.choice("mim_bus_width")
@@ -474,7 +483,7 @@ def mim_array(canvas, pattern, side, nets, x0, y0):
         low = x1 + (spine if own[0] < other[0] else inset)
         high = x2 - (inset if own[0] < other[0] else spine)
         canvas.box(bottom_metal, low, yc - bus / 2, high, yc + bus / 2)
-        edge = joint.below_end_enclosure
+        edge = max(joint.below_end_enclosure, joint.end_enclosure)
         window = joint.cut_size + 2 * edge
         for end_x in (low + edge, high - edge - window):
             canvas.cuts(joint.cut, end_x, yc - bus / 2 + edge, end_x + window, yc + bus / 2 - edge,

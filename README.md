@@ -11,7 +11,7 @@ The SKY130 integrator, `chopper_integrator`, is sized, drawn as a schematic with
 | `mim_cint` | two antiparallel halves of `sky130_fd_pr__cap_mim_m3_1`, six units of 28.68 um each, interleaved | 10 pF a half |
 | `mim_cint_stack` | the same with `sky130_fd_pr__cap_mim_m3_2` stacked over each unit (met3 and met5 one terminal, met4 the other), each capm contacted at its edge so that no via3 lies under cap2m | 20 pF a half, 3.26 fF per um2 of box against 1.67 |
 
-The first three cells keep their first hand sizes, and the stacked C_int cell is the integrating-rate study's capacitor; the integrator's own sizes come from the sizer.
+The first three cells keep their first hand sizes, and the stacked C_int cell is the integrating-rate study's capacitor; the integrator's own sizes come from the sizer. The first three are also drawn and signed off on SG13G2 (`signoff/integrator_sg13g2.toml`, `doc/layout.rst`, SG13G2 cells), where `mim_cint` has `cap_cmim` units of 33.28 um; the SG13G2 integrator is not drawn yet.
 
 ## Commands
 
@@ -20,7 +20,7 @@ On a fresh machine, from the repository's root:
 | Command | Does |
 |---|---|
 | `make` | characterises both kits and builds the default kit's cells (SKY130) into `build/sky130/CELL/`: the three drawn cells' `CELL.gds`, `CELL.sch`, `CELL.spice`, and the integrator's schematic, netlist, benches and sizing report |
-| `make test` | builds, characterises both kits, runs pytest, runs `signoff run` (every check, and the planted fault `other_kit_table`) on every configuration and prints `signoff/pending` |
+| `make test` | builds, characterises both kits, builds the cells of both kits (`make cells`), runs pytest, runs `signoff run` (every check, and the planted fault `other_kit_table`) on every configuration and prints `signoff/pending` |
 
 On first use `make` creates a virtual environment in `.venv/` from the machine's `python3` and installs the project with the packages of `pyproject.toml` into it, so both commands work where the system interpreter is externally managed. The EDA tools are the machine's: xschem, Magic, Netgen, KLayout, ngspice and `signoff`. `.ci/run` installs `python3-venv` where it is missing and runs `make test` with the time of each stage.
 
@@ -39,7 +39,7 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 | Path | Contents |
 |---|---|
 | `alosizer/kits/sky130.toml` | device names, model sections, supply, `vicm`, `vcm`, xschem symbols, GDS layers and every drawing rule that the primitives use |
-| `alosizer/kits/sg13g2.toml` | the same for SG13G2, without layers and drawing rules yet |
+| `alosizer/kits/sg13g2.toml` | the same for SG13G2 |
 | `alosizer/kit.py` | the kit loader, which names any missing or garbled entry |
 | `alosizer/characterise.py`, `alosizer/gmid.py` | ngspice sweeps of the gm/ID tables, and their lookup |
 | `alosizer/equations.py` | design equations |
@@ -55,4 +55,5 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 | `signoff/` | signoff configuration, the locked limits, `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
 | `views/sky130/` | committed schematics, the integrator's sizing report and its measured rows (generated) |
+| `views/sg13g2/` | committed schematics of the SG13G2 cells (generated) |
 | `tests/` | pytest tests |
