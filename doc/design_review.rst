@@ -495,7 +495,11 @@ block's spectrum folds to 60.8 nV/rtHz.
        the tables on each device group, inside or outside the chopped path
        as drawn, in a chopped transient, with the gain from a known input
        tone in the same run.
-     - The chopnoise bench.
+     - The chopnoise bench (*Chopped integrator*, Second simulation
+       of the noise row): at tt on the extracted netlist the table-sized
+       sources read 59.67 nV/rtHz in band against ``white_nv`` of 60.90
+       (0.960 in power, within 20 %), and the static trnoise check 0.994,
+       0.978 and 0.966 (within 10 %), 2026-12-23.
    * - V5
      - The tolerances stacked past a factor of 2
      - medium
@@ -504,4 +508,7 @@ block's spectrum folds to 60.8 nV/rtHz.
      - 10 % in power on the static check, one point at the chopper
        frequency, and 20 % in power on the chopped comparison, with a run
        long enough that the estimate scatters by under 5 %.
-     - The chopnoise bench's tests, with cases just past each tolerance.
+     - ``tests/test_chopnoise.py``: 1.101 and 0.899 of the source fail the
+       static check and 1.099 and 0.901 pass, 1.201 and 0.799 fail the
+       chopped comparison and 1.199 and 0.801 pass, a referral or a fold off
+       by 2 in power fails, and a record scattering just over 5 % is refused.

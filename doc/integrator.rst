@@ -194,3 +194,88 @@ The fold assumes that every noise source sits inside the chopped path. The casco
 feedback and the bias lie outside it, but together carry under 0.1 % of the output noise at 4096 Hz, and
 their flicker at the band's low frequencies is not in the folded figure.
 
+Second simulation of the noise row
+----------------------------------
+
+The bench ``chopnoise`` (``alosizer/chopnoise.py``, a command bench of ``signoff/integrator_sky130.toml``)
+checks the folded figure in two parts, on the netlist that signoff gives it (schematic or extracted) and at
+the corner it names. No specification row reads it, so ``signoff run`` leaves it out and it is run with
+``signoff sim signoff/integrator_sky130.toml chopnoise [--schematic] --corner CORNER --samples 0``. The
+command prints every figure and exits non-zero when a ratio lies past its tolerance, a simulation fails or
+a file is missing.
+
+The first part is the check of the specification. ``.noise`` runs on the netlist as the noise bench runs it,
+and its input density between 512 Hz and 32.8 kHz is fitted to a white part and a 1/f^a part. A trnoise
+source with that density sits between ``ga`` and the gates of the pair devices on ``ga``, behind the input
+chopper, on a static phase (ngspice's transient holds no device noise, so the netlist is noiseless there).
+Its transient output, referred to the input through the transfer that ``.noise`` gives, must equal the
+``.noise`` density within 10 % in power in half an octave either side of 1024, 4096 and 16384 Hz. The
+ratio is taken as the transfer of the source's own realisation through the circuit times the source's
+density against ``.noise``, the latter over four separate runs of 2 s of the source alone.
+
+A source sized from ``.noise`` returns the fold of ``.noise`` whatever ``.noise`` says, so the second part
+is independent of it. A trnoise current source from drain to source of every drawn device of the pair, the
+sinks, the sink cascodes, the nmos and pmos cascodes, the load cascodes and the loads carries that device's
+thermal and flicker density from the gm/ID tables (``sth_gm``, ``svg_fl_wl`` and ``fl_exponent``, of the
+table of its finger width) at the bias of an operating point of the same netlist. The block then runs
+chopped, its clock at 8192 Hz, for 3072 chopper periods with a 100 uV differential tone of 256 Hz at the
+thermopile. The first differences of the output over whole chopper periods remove the integrator's random
+walk, and each bin from 16 to 1024 Hz is referred to the input through the tone's gain, scaled as 1/f. The
+in-band density so read must agree with ``white_nv`` of the same netlist within 20 % in power. Its 753
+independent bins scatter by 3.6 %, 4.4 % with the run-to-run scale of ngspice's noise generator, under the
+5 % that the command asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt_27_1v80
+     - Schematic
+     - Extracted
+     - Tolerance
+   * - ``white_nv`` (nV/rtHz)
+     - 60.89
+     - 60.90
+     -
+   * - ``static_ratio_1k``
+     - 0.990
+     - 0.994
+     - within 10 %
+   * - ``static_ratio_fch`` (4096 Hz)
+     - 1.001
+     - 0.978
+     - within 10 %
+   * - ``static_ratio_16k``
+     - 1.010
+     - 0.966
+     - within 10 %
+   * - ``band_nv`` (nV/rtHz)
+     - 60.17
+     - 59.67
+     -
+   * - ``band_ratio`` (power)
+     - 0.976
+     - 0.960
+     - within 20 %
+   * - integrating rate from the tone (rad/s)
+     - 8.40e5
+     - 8.00e5
+     -
+   * - time on one core
+     - 20 min
+     - 76 min
+     -
+
+The runs are ``signoff sim signoff/integrator_sky130.toml chopnoise --schematic --corner tt_27_1v80
+--samples 0`` and the same without ``--schematic``, both of 2026-12-23; the static check alone at
+ss_m40_1v62 on the schematic read 0.994, 0.993 and 0.987 in 68 s. The band reads 2 to 4 % under the fold,
+as expected: the linear interpolation of the sources at their 7.6 us step loses about 2.6 % of the fold,
+the band up to 1024 Hz reads about 1.3 % high because the spectrum is not flat out to there, and the input
+chopper's switches (1 % of the output noise at 4096 Hz) carry no source.
+
+The chopped part runs at the typical corner only and the command is not part of CI, whose hour it would
+pass on two cores. ngspice 45 seeds trnoise's generator from its process id: ``.option seed`` and
+``rndseed`` repeat every other random source but not trnoise, so each run of ``chopnoise`` is a new draw,
+and the bin counts, not a seed, bound its scatter. When a run holds both white and 1/f sources the
+generator also scales the noise power of the whole run alike for every source, by 2.6 % (sigma over 20
+runs of the 14 chopped sources alone), which is counted in the scatter above.
+

@@ -28,6 +28,8 @@ On first use `make` creates a virtual environment in `.venv/` from the machine's
 
 `.venv/bin/python -m alosizer loop --kit KIT [--study]` runs the behavioural model of the thermal sigma-delta loop with the integrator's figures of `designs/integrator_KIT.toml` (the built SKY130 block's, measured; the SG13G2 budget's), integrating at gm_in / (2 N C) at the fastest crossing, and prints the loop's three rows; `--study` adds the study that chose C_int and the gain target (`doc/loop_model.rst`).
 
+`signoff sim signoff/integrator_sky130.toml chopnoise [--schematic] --corner tt_27_1v80 --samples 0` runs the second simulation of the noise row (`alosizer/chopnoise.py`, about 20 minutes on the schematic and 76 on the extracted netlist on one core, outside CI; `doc/integrator.rst`, Second simulation of the noise row).
+
 `.venv/bin/python -m alosizer build --kit sky130 [--cell NAME ...]` builds single cells; `--cell chopper_integrator` sizes the integrator and writes its schematic, netlist, benches and sizing report. `make measured` runs the integrator's benches on its schematic and on its extracted netlist at every corner with `signoff sim` and records the figures in `views/sky130/chopper_integrator.measured.toml` and `views/sky130/chopper_integrator.extracted.toml`, which the sizing report shows next to the predictions; run `make views` after it. `.venv/bin/python -m alosizer measured --kit sky130 --extracted --from build/signoff/integrator_sky130/spec/values.csv` reads the extracted figures from the last `make signoff` instead of simulating them again. An unknown kit stops the tool with a message that lists the known kits, before anything is written. `make views` copies the built schematics and the sizing report to `views/sky130/`, where they are committed as generated files; signoff's `rebuilt` check holds them equal to the built ones.
 
 ## Sign-off
