@@ -216,6 +216,12 @@ rows open):
      - 17784
      - 12509
 
+The machine has no PDF reader, so the rules were read from the kit's DRC decks and from the Markdown
+tables that repeat the layout rules; where only those name a rule (Act.c, Gat.c and MIM.a to MIM.g among
+them), the section cited is that of its family in the tables, not one read in the document itself.
+``poly_contact_implant_space`` is 0 because no SG13G2 rule limits it, and TopMetal1's least area is TM1.a
+squared, because the kit states none.
+
 Fit
 ---
 
@@ -353,6 +359,15 @@ two seeds (``doc/offset_study.rst``, Monte Carlo).
 
 Run times
 ---------
+
+Measured on 2026-12-23, ``.ci/run`` on a clean clone of cf575ba laid beside a copy of ``shared/`` with
+``taskset -c 0,1`` (two cores), with both configurations in ``make test``: install 22 s, characterise
+104 s, build 53 s, pytest 354 s (775 passed, 4 listed misses), signoff 1167 s, 1700 s in all, exit 0.
+The SKY130 configuration took lock 0, rebuilt 0, DRC 13, LVS 7, extraction 7, spec 1086 and faults 71 s
+(``other_kit_table``), and the SG13G2 configuration's three cells DRC 8, LVS 3 and extraction 3 s; both
+ended SIGNOFF OPEN. The SG13G2 block's benches are not built. Scaled from SKY130's spec check (1086 s on
+two cores) and PSP's twice as slow simulation, its rows would add about 36 minutes, which CI's hour on two
+cores cannot hold beside the rest; its offset row's 40 runs are the bulk of it, as on SKY130.
 
 Measured on 2026-12-22, ``.ci/run`` on a clean clone laid beside a copy of ``shared/`` with
 ``taskset -c 0,1`` (two cores):
