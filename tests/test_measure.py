@@ -391,3 +391,32 @@ def test_command_refuses_an_unknown_measure(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         measure.main(["settling"])
     assert stop.value.code != 0
+
+
+# shares of the device groups, as make measured writes them
+
+def test_shares_group_the_devices_by_role_in_either_order(tmp_path):
+    from alosizer import measured
+
+    devices = {"xdut.xmsa": (4e-12, 3e-12), "xdut.xmsb": (4e-12, 3e-12), "xdut.xmina": (1e-12, 0.2e-12),
+               "xdut.xmt": (1e-17, 0.0)}
+    device_file(tmp_path / "noise_devices.dat", devices)
+    roles = {"xdut.xmsa": "sink", "xdut.xmsb": "sink", "xdut.xmina": "pair", "xdut.xmt": "tail"}
+    shares, parts = measured.noise_shares(tmp_path, roles)
+    assert list(shares) == ["sink", "pair", "other"]
+    assert shares["sink"] == pytest.approx(8 / 9, rel=1e-4) and shares["pair"] == pytest.approx(1 / 9, rel=1e-4)
+    assert shares["other"] == pytest.approx(1e-17 / 9e-12, rel=1e-4)
+    assert parts == pytest.approx({"sink": 0.75, "pair": 0.2})
+    devices["xdut.xmina"] = (9e-12, 0.2e-12)
+    device_file(tmp_path / "noise_devices.dat", devices)
+    assert list(measured.noise_shares(tmp_path, roles)[0]) == ["pair", "sink", "other"]
+
+
+def test_shares_refuse_a_device_of_no_role_and_a_missing_file(tmp_path):
+    from alosizer import measured
+
+    with pytest.raises(measured.MeasuredError, match="no such file"):
+        measured.noise_shares(tmp_path, {})
+    device_file(tmp_path / "noise_devices.dat", {"xdut.xmsa": (4e-12, 3e-12)})
+    with pytest.raises(measured.MeasuredError, match="the noise of xdut.xmsa belongs to no device of the cell"):
+        measured.noise_shares(tmp_path, {"xdut.xmsb": "sink"})
