@@ -7,6 +7,8 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
+from .loop import integrating_rate
+
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = Path(__file__).parent / "templates" / "benches"
 BENCHES = ("ac", "noise", "swing", "supply", "offset")
@@ -95,8 +97,8 @@ def servo_design(gm_in, c_int, gain_db, raw_sigma, crossover_hz=SERVO_CROSSOVER_
     crossover_hz = _positive("crossover_hz", crossover_hz)
     if isinstance(gain_db, bool) or not isinstance(gain_db, (int, float)) or not math.isfinite(gain_db):
         raise BenchError(f"gain_db must be a number, not {gain_db!r}")
-    # each side carries half of gm times the differential input into the floating capacitor
-    unity = gm_in / (2 * c_int)
+    # c_int holds the grounded capacitors in series across the outputs already
+    unity = integrating_rate(gm_in, c_int)
     pole = unity / 10 ** (gain_db / 20)
     crossover = 2 * math.pi * crossover_hz
     lag = math.pi - math.radians(margin_deg) - math.atan(crossover / pole)

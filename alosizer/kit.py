@@ -336,20 +336,19 @@ def load_kit(name, directory=KIT_DIR):
 
     for key, kind in SCALARS.items():
         _check_value(source, key, _lookup(data, key), kind)
-    for device, keys in DEVICE_KEYS.items():
+    # the optional devices are checked once the required ones have shown that devices exists
+    optional = []
+    for device, keys in [*DEVICE_KEYS.items(), *OPTIONAL_DEVICE_KEYS.items()]:
+        if device in OPTIONAL_DEVICE_KEYS:
+            if device not in data["devices"]:
+                continue
+            optional.append(device)
         for key, kind in keys.items():
             dotted = f"devices.{device}.{key}"
             value = _check_value(source, dotted, _lookup(data, dotted), kind)
             if key in MIM_LAYERS and not value:
                 raise KitError(f"{source}: entry '{dotted}' must name a layer")
     devices = data["devices"]
-    optional = [device for device in OPTIONAL_DEVICE_KEYS if device in devices]
-    for device in optional:
-        for key, kind in OPTIONAL_DEVICE_KEYS[device].items():
-            dotted = f"devices.{device}.{key}"
-            value = _check_value(source, dotted, _lookup(data, dotted), kind)
-            if key in MIM_LAYERS and not value:
-                raise KitError(f"{source}: entry '{dotted}' must name a layer")
     for device in ("nmos", "pmos"):
         multiplier = data["devices"][device].get("mismatch_multiplier")
         if multiplier is not None and (not isinstance(multiplier, str) or not multiplier.isidentifier()):
