@@ -20,7 +20,9 @@ each output gives the common-mode loop its dominant pole.
    * - ``outp``, ``outn``
      - integrator output, common mode held at ``vcm``
    * - ``clk``
-     - 8192 Hz modulator clock; a divide-by-two toggles the choppers on its rising edge
+     - 8192 Hz modulator clock, driven rail to rail with fast edges (the project's benches drive 2 ns
+       edges). A divide-by-two toggles the choppers on its rising edge. With slow edges the divider
+       toggles on both edges or irregularly, and the block fails.
    * - ``ibias``
      - reference current, sunk by an NMOS diode (1 uA)
    * - ``vcm``
@@ -114,6 +116,9 @@ The rows on the schematic (``make measured``, the run recorded in that file):
      - 24.6
      - 25.1
      - 25.3
+
+The swing row fails at the crossing ss, -40 C, 1.98 V with passives high (as at ss_m40_1v62), which CI
+does not run, because the output common mode falls as the differential output grows.
 
 The stretch rows, over 40 mismatch samples at the typical corner in one chopper phase, were read by the
 release run of 2026-12-23 on the extracted netlist (``doc/layout.rst``, Sign-off): CMRR 87.0 dB and PSRR

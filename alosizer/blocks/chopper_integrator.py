@@ -72,8 +72,9 @@ def clock_generator(sizes):
     """Divide-by-two on the rising edge of clk and two non-overlapping phases with their complements.
 
     The flip-flop's master and slave take two non-overlapping phases of their own (clm while clk is low,
-    cls while it is high), so that the two are never open together: with clk and a one-inverter
-    complement, a slow edge left both open for a moment and one mismatch sample toggled twice on an edge.
+    cls while it is high), so that with fast clk edges the two are never open together: with clk and a
+    one-inverter complement, a slow edge left both open for a moment and one mismatch sample toggled twice
+    on an edge.
     """
     # two inverters square the edge of clk before the phases are drawn from it
     devices = _inverter("XI0", "clk", "clkb", sizes)
