@@ -113,7 +113,7 @@ edge; in mismatch sample 11 it toggled twice on every rising edge, the choppers 
 servo ran into its clamp (499 uV for the row on the schematic). The divider now gives its master and its
 slave two non-overlapping phases of their own (``clm`` while ``clk`` is low, ``cls`` while it is high),
 drawn from ``clk`` after two squaring inverters by cross-coupled nor gates, so that master and slave are
-never open together as long as ``clk`` has fast edges, such as the 2 ns edges of the benches.
+never open together as long as ``clk`` has the fast edges that *Chopped integrator* asks of it.
 
 ngspice still needs short steps across each clock edge. In a run of sample 11 with a bare 10 ns ramp and
 steps of up to 10 ns, the master latch fell into its other state about 80 ns after the edge, when nothing
